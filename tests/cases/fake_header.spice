@@ -1,0 +1,6 @@
+* stand-in for the sign-off header: no kit models are needed by the behavioural converter
+.option seed=1 reltol=1e-4 method=gear
+.temp 27
+.param vdd=3.3
+.param dvdd=1.2
+.param fake_tuning=800 fake_offset_mt=7.3 fake_tempco=0.02 fake_lsb_hz=800 fake_square=1 fake_stop_b=0

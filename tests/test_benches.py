@@ -1,0 +1,180 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+CASES = HERE / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import trim  # noqa: E402
+
+# the behavioural stand-in's answers
+TUNING, OFFSET_MT, TEMPCO, LSB_HZ, SQUARE = 800.0, 7.3, 0.02, 800.0, 1.0
+
+
+def difference(field, code=0, square=SQUARE):
+    return 2 * TUNING * (field + OFFSET_MT) + LSB_HZ * code + 0.1 * square * field * field
+
+
+def line_fit(xs, ys):
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    return slope, mean_y - slope * mean_x
+
+
+class Rig:
+    """A copy of the benches around the behavioural converter, run with plain ngspice."""
+
+    def __init__(self, header_lines=()):
+        self.folder = Path(tempfile.mkdtemp(prefix="brovik_bench_"))
+        shutil.copytree(ROOT / "benches", self.folder / "benches")
+        (self.folder / "src").mkdir()
+        shutil.copy(CASES / "fake_brovik.spice", self.folder / "src/brovik.spice")
+        for name in ("ring", "ring_pair"):
+            (self.folder / f"src/{name}.spice").write_text("* not used by the stand-in\n")
+        self.header = self.folder / "header.spice"
+        self.header.write_text((CASES / "fake_header.spice").read_text() + "".join(line + "\n" for line in header_lines))
+
+    def deck(self, name):
+        text = (self.folder / f"benches/{name}.sp").read_text().replace("$ROOT", str(self.folder))
+        title, body = text.split("\n", 1)
+        path = self.folder / f"benches/run_{name}.sp"
+        path.write_text(f"{title}\n.include {self.header}\n{body}")
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+        return done.returncode, done.stdout
+
+    def values(self, name):
+        code, text = self.deck(name)
+        if code != 0 or re.search(r"(?m)^\s*Error", text):
+            raise AssertionError(f"{name} failed:\n{text[-2000:]}")
+        return {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.e]+)\s*$", text)}
+
+    def close(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+
+class FrequencyWindow(unittest.TestCase):
+    def test_known_pulses(self):
+        done = subprocess.run(["ngspice", "-b", "freq_known.sp"], cwd=CASES, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+        found = dict(re.findall(r"(?m)^(fa|fb|diff) = ([-+0-9.e]+)", done.stdout))
+        self.assertAlmostEqual(float(found["fa"]), 1.0e6, delta=1.0)
+        self.assertAlmostEqual(float(found["fb"]), 0.99e6, delta=1.0)
+        self.assertAlmostEqual(float(found["diff"]), 1.0e4, delta=1.0)
+
+
+class ConvertBench(unittest.TestCase):
+    def setUp(self):
+        self.rig = Rig()
+
+    def tearDown(self):
+        self.rig.close()
+
+    def test_sensitivity_and_even_order(self):
+        found = self.rig.values("convert")
+        plus, zero, minus = difference(120), difference(0), difference(-120)
+        self.assertAlmostEqual(found["sensitivity_khz_per_mt"], (plus - minus) / 240e3, delta=0.002)
+        expected = 100 * abs(zero - (plus + minus) / 2) / abs((plus - minus) / 2)
+        self.assertAlmostEqual(found["even_order_pct_fs"], expected, delta=0.02)
+        self.assertGreater(found["fa_p120"], found["fb_p120"])
+
+    def test_stopped_ring_fails(self):
+        self.rig.close()
+        self.rig = Rig([".param fake_stop_b=1"])
+        code, text = self.rig.deck("convert")
+        self.assertTrue(code != 0 or re.search(r"(?m)^\s*Error", text))
+        self.assertNotIn("sensitivity_khz_per_mt =", text)
+
+
+class SweepBench(unittest.TestCase):
+    def test_nonlinearity_and_fine_slope(self):
+        rig = Rig()
+        try:
+            found = rig.values("sweep")
+        finally:
+            rig.close()
+        fields = [-120, -90, -60, -30, 0, 30, 60, 90, 120]
+        diffs = [difference(field) for field in fields]
+        slope, offset = line_fit(fields, diffs)
+        worst = max(abs(d - offset - slope * f) for f, d in zip(fields, diffs))
+        self.assertAlmostEqual(found["nonlinearity_pct_fs"], 100 * worst / (120 * slope), delta=0.01)
+        zero = -offset / slope
+        steps = [-1, -0.5, 0.5, 1]
+        fine, _ = line_fit(steps, [difference(zero + step) for step in steps])
+        self.assertAlmostEqual(found["fine_slope_ratio"], fine / slope, delta=0.005)
+
+
+class TrimSearch(unittest.TestCase):
+    def test_search_and_drift(self):
+        rig = Rig([".param fake_square=0"])
+        try:
+            shutil.copy(ROOT / "benches/trim.py", rig.folder / "benches/trim.py")
+            netlist = rig.folder / "cells.spice"
+            netlist.write_text("* no cells\n")
+            environment = os.environ | {"SIGNOFF_DIR": str(rig.folder), "SIGNOFF_HEADER": str(rig.header),
+                                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_TEMP": "27"}
+            done = subprocess.run([sys.executable, str(rig.folder / "benches/trim.py")], env=environment,
+                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        finally:
+            rig.close()
+        self.assertEqual(done.returncode, 0, done.stdout)
+        found = {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+        # codes -14 and -15 leave +0.3 and -0.2 mT, so the comparison keeps -15
+        self.assertEqual(found["trim_code"], -15)
+        self.assertAlmostEqual(found["offset_mt"], -0.2, delta=0.01)
+        self.assertAlmostEqual(found["untrimmed_mt"], OFFSET_MT, delta=0.01)
+        self.assertAlmostEqual(found["lsb_mt"], 0.5, delta=0.005)
+        self.assertAlmostEqual(found["untrimmed_of_range"], OFFSET_MT / 64, delta=0.001)
+        self.assertAlmostEqual(found["drift_mt"], 67 * TEMPCO, delta=0.01)
+
+
+class TrimFigures(unittest.TestCase):
+    def test_slope_known(self):
+        self.assertAlmostEqual(trim.slope([(0, 1.0), (2, 5.0), (4, 9.0)]), 2.0)
+
+    def test_slope_needs_two_codes(self):
+        with self.assertRaises(trim.MeasureError):
+            trim.slope([(3, 1.0), (3, 2.0)])
+
+    def test_worst_drift_both_orders(self):
+        self.assertEqual(trim.worst_drift(0.5, [2.0, -3.0]), 3.5)
+        self.assertEqual(trim.worst_drift(0.5, [-3.0, 2.0]), 3.5)
+        self.assertEqual(trim.worst_drift(0.5, [4.0, -1.0]), 3.5)
+
+    def test_sensitivity_sign(self):
+        self.assertAlmostEqual(trim.sensitivity(100.0, 100.0 + 1600 * 120), 1600.0)
+        with self.assertRaises(trim.MeasureError):
+            trim.sensitivity(100.0, 100.0 - 1600 * 120)
+
+    def test_figures_negative_offset_uses_upper_range(self):
+        trials = [(128 + code, 1600 * -3.0 + 800 * code) for code in (0, 3, 6, 7)]
+        result = (134, 1600 * -3.0, 1600 * 0.0, 1600 * 120.0)
+        found = trim.figures(trials, result, [(1600 * 1.0, 1600 * 121.0), (1600 * -2.5, 1600 * 117.5)])
+        self.assertAlmostEqual(found["lsb_mt"], 0.5)
+        self.assertAlmostEqual(found["untrimmed_mt"], -3.0)
+        self.assertAlmostEqual(found["untrimmed_of_range"], -3.0 / (127 * 0.5))
+        self.assertAlmostEqual(found["drift_mt"], 2.5)
+        self.assertEqual(found["trim_code"], 6)
+
+    def test_garbled_search_output_fails(self):
+        with self.assertRaises(trim.MeasureError):
+            trim.parse_search("trial 128 1.5e3\nresult 1 2 3\n")
+        with self.assertRaises(trim.MeasureError):
+            trim.parse_search("")
+        with self.assertRaises(trim.MeasureError):
+            trim.parse_drift("drift 1.0 nan\n")
+
+    def test_header_needs_one_temperature(self):
+        self.assertIn(".temp -40", trim.at_temperature("* h\n.temp 27\n.param vdd=3", -40))
+        with self.assertRaises(trim.MeasureError):
+            trim.at_temperature("* h\n.param vdd=3", -40)
+
+
+if __name__ == "__main__":
+    unittest.main()
