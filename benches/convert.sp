@@ -17,7 +17,7 @@ let measure_cycles = 0
 * enable, then the first cycle boundaries after it
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
-tran 20n 3m
+tran 10n 3m
 
 .include lib/measure.inc
 let fa_0 = fa

@@ -10,15 +10,15 @@ vsense avdd avdd_dut 0
 ibias avdd vbn 1u
 xbias vbn vbn 0 0 sg13_hv_nmos w=2u l=8u ng=1 m=1
 
-* trim bits and enable through 10 kohm
-vt0 drive0 0 0
-vt1 drive1 0 0
-vt2 drive2 0 0
-vt3 drive3 0 0
-vt4 drive4 0 0
-vt5 drive5 0 0
-vt6 drive6 0 0
-vt7 drive7 0 0
+* trim bits and enable through 10 kohm, the pulse steps code -1 to 0 for the settling run
+vt0 drive0 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt1 drive1 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt2 drive2 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt3 drive3 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt4 drive4 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt5 drive5 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt6 drive6 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
+vt7 drive7 0 dc 0 pulse({vdd} 0 1u 10n 10n 1 2)
 ven drive_en 0 {vdd}
 rt0 drive0 t0 10k
 rt1 drive1 t1 10k
@@ -32,9 +32,6 @@ ren drive_en en 10k
 
 xdut t0 t1 t2 t3 t4 t5 t6 t7 en dac_out dac_mid vbn avdd_dut 0 trim_dac
 
-* the 45 Mohm ladder units next to the kohm switches leave sparse 1.3 without a pivot at some codes, so klu is used
-.options klu
-
 .control
 set noaskquit
 op
@@ -45,6 +42,8 @@ let diff = vector(256)
 let dac_mid_v = 0
 let idd_ua = 0
 let idd_off_na = 0
+let settle_us = 0
+let final_lsb = 1e3
 
 * sweep offset-binary index, two's complement code = index - 128
 let index = 0
@@ -73,9 +72,24 @@ op
 let const.idd_off_na = 1e9 * i(vsense)
 destroy
 
-* figures
+* midscale carry settling from code -1
 setplot const
 let lsb = (diff[255] - diff[0]) / 255
+alter ven dc = $&supply
+let bit = 0
+while bit < 8
+  alter vt$&bit dc = $&supply
+  let bit = bit + 1
+end
+tran 20n 21u
+let error = abs(v(dac_out) - v(dac_mid) - const.diff[128])
+let late = (error gt 0.1 * const.lsb) * (time - 1u)
+let const.settle_us = 1e6 * vecmax(late)
+let const.final_lsb = error[length(error) - 1] / const.lsb
+destroy
+
+* figures
+setplot const
 let step = (diff[1,255] - diff[0,254]) / lsb
 let lsb_mv = 1000 * lsb
 let sign_ok = 0
@@ -93,6 +107,10 @@ if vecmax(abs(step)) gt 10
   echo dac sweep failed to converge
   quit 1
 end
+if final_lsb gt 0.1
+  echo dac settling run did not reach the swept code 0 value
+  quit 1
+end
 
 echo lsb_mv = $&lsb_mv
 echo sign_ok = $&sign_ok
@@ -104,6 +122,7 @@ echo min_step_lsb = $&min_step_lsb
 echo dac_mid_v = $&dac_mid_v
 echo idd_ua = $&idd_ua
 echo idd_off_na = $&idd_off_na
+echo settle_us = $&settle_us
 .endc
 
 .end

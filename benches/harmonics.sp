@@ -16,7 +16,7 @@ let measure_cycles = 0
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
-tran 20n 1
+tran 10n 1
 
 * each ring's tuning from -120 and +120 mT
 alter v.xdut.xmag.vfield dc = -120

@@ -1,102 +1,312 @@
-brovik loop: differential loop gain of the mop with its divider and ring load
+brovik loop: differential loop gain of the mop by injection at its inputs, with the switched-capacitor cmfb running
 .include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/magfet.spice
 .include $ROOT/build/netlist/mop.spice
 .include $ROOT/build/netlist/divider.spice
 .include $ROOT/build/netlist/cmfb.spice
-.include $ROOT/build/netlist/magfet.spice
+.include $ROOT/build/netlist/clkgen.spice
+.include $ROOT/build/netlist/delay_cell.spice
+.include $ROOT/src/ring.spice
+.include $ROOT/src/ring_pair.spice
 .param field_mt=0
+.param t_en=5u
+.param tref={1/32768}
+.csparam t_enable={t_en}
 
-* supplies and references
+* supplies, clock and enable
 vavdd avdd 0 {vdd}
-ven en 0 {vdd}
 iibias avdd ibias 1u
+vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*tref-5n} {tref})
+rclk clk_src clk32k 1k
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100n} {vdd})
+ren en_src en 1k
+
+* null inputs at one level, rings held in reset with their sources on
 vnullp nullp 0 1.8
 vnulln nulln 0 1.8
-vphi1 phi1 0 0
-vphi1b phi1b 0 {vdd}
-vphi2 phi2 0 {vdd}
-vphi2b phi2b 0 0
-vhold hold 0 0
-vholdb holdb 0 {vdd}
+vhold ring_hold 0 {vdd}
 
-* amplifier core
+* converter core
 xbias ibias en vbn vbp vtop vcp vcn vg vrep avdd 0 bias
+xclk clk32k en phi1 phi1b phi2 phi2b hold holdb avdd 0 clkgen
 xmag d1 d2 vg 0 magfet
-xmop outp outn inp inn nullp nulln d1 d2 cmc vtop vcp vcn vbn en avdd 0 mop
+xmop outp outn inp inn nullp nulln d1 d2 cmfb_ctl vtop vcp vcn vbn en avdd 0 mop
 xdiv outp outn inp_ret inn_ret 0 divider
-xcmfb outp outn cmc vrep vtop phi1 phi1b phi2 phi2b hold holdb avdd 0 cmfb
+xcmfb outp outn cmfb_ctl vrep vtop phi1 phi1b phi2 phi2b hold holdb avdd 0 cmfb
+xrings outp outn ring_hold ring_a ring_b avdd 0 ring_pair
 
-* The switched-capacitor cmfb has no dc path, so cmc is set by a servo behind a large inductor.
-bservo cmc_set 0 v = v(vtop) + 30 * ((v(outp) + v(outn)) / 2 - v(vrep))
-lservo cmc_set cmc 1e9
+* voltage injection, eight tones in series between each divider return and its mop gate
+* The tones sit on odd multiples of 1/(6 tref), so every tone and every clock harmonic has whole periods in a six-cycle window.
+vtp1 inp ip1 sin(0 0 1k)
+vtp2 ip1 ip2 sin(0 0 1k)
+vtp3 ip2 ip3 sin(0 0 1k)
+vtp4 ip3 ip4 sin(0 0 1k)
+vtp5 ip4 ip5 sin(0 0 1k)
+vtp6 ip5 ip6 sin(0 0 1k)
+vtp7 ip6 ip7 sin(0 0 1k)
+vtp8 ip7 inp_ret sin(0 0 1k)
+vtn1 inn in1 sin(0 0 1k)
+vtn2 in1 in2 sin(0 0 1k)
+vtn3 in2 in3 sin(0 0 1k)
+vtn4 in3 in4 sin(0 0 1k)
+vtn5 in4 in5 sin(0 0 1k)
+vtn6 in5 in6 sin(0 0 1k)
+vtn7 in6 in7 sin(0 0 1k)
+vtn8 in7 inn_ret sin(0 0 1k)
 
-* loop break at the mop gates, closed at dc
-lbreakp inp_ret inp 1e9
-lbreakn inn_ret inn 1e9
-vinj inj 0 dc 0 ac 1
-einjp injp 0 inj 0 0.5
-einjn injn 0 inj 0 -0.5
-cinjp injp inp 1
-cinjn injn inn 1
-
-* Each return node keeps the gate load of the pair it no longer drives. Channel-on dummies read
-* high by about half, so the divider pole is a low estimate.
-xdp1 0 inn_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdp2 0 inn_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdp3 0 inn_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdp4 0 inn_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdp5 0 inn_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdn1 0 inp_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdn2 0 inp_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdn3 0 inp_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdn4 0 inp_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-xdn5 0 inp_ret 0 0 sg13_hv_nmos w=6.5u l=10u ng=1 m=1
-
-* ring load, six control sources on each output
-.subckt ring_load ctl avdd vss
-xa mid ctl avdd avdd sg13_hv_pmos w=2u l=8u ng=1 m=1
-xb vss ctl mid avdd sg13_hv_pmos w=2u l=8u ng=1 m=1
-.ends
-xla1 outp avdd 0 ring_load
-xla2 outp avdd 0 ring_load
-xla3 outp avdd 0 ring_load
-xla4 outp avdd 0 ring_load
-xla5 outp avdd 0 ring_load
-xla6 outp avdd 0 ring_load
-xlb1 outn avdd 0 ring_load
-xlb2 outn avdd 0 ring_load
-xlb3 outn avdd 0 ring_load
-xlb4 outn avdd 0 ring_load
-xlb5 outn avdd 0 ring_load
-xlb6 outn avdd 0 ring_load
+* current injection into the gate side, the same tones
+vzp zp inp 0
+vzn zn inn 0
+iqp1 0 zp sin(0 0 1k)
+iqp2 0 zp sin(0 0 1k)
+iqp3 0 zp sin(0 0 1k)
+iqp4 0 zp sin(0 0 1k)
+iqp5 0 zp sin(0 0 1k)
+iqp6 0 zp sin(0 0 1k)
+iqp7 0 zp sin(0 0 1k)
+iqp8 0 zp sin(0 0 1k)
+iqn1 zn 0 sin(0 0 1k)
+iqn2 zn 0 sin(0 0 1k)
+iqn3 zn 0 sin(0 0 1k)
+iqn4 zn 0 sin(0 0 1k)
+iqn5 zn 0 sin(0 0 1k)
+iqn6 zn 0 sin(0 0 1k)
+iqn7 zn 0 sin(0 0 1k)
+iqn8 zn 0 sin(0 0 1k)
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(inp_ret) v(inn_ret) v.xmag.vsense1#branch v.xmag.vsense2#branch
+save v(outp) v(outn) v(inp) v(inn) v(inp_ret) v(inn_ret) v(cmfb_ctl) i(vtp1) i(vtn1) i(vzp) i(vzn)
+save v.xmag.vsense1#branch v.xmag.vsense2#branch
+let tref = 1/32768
+let settle_limit = 40
+let window_cycles = 6
+let harmonic = vector(8)
+let harmonic[0] = 1
+let harmonic[1] = 3
+let harmonic[2] = 5
+let harmonic[3] = 9
+let harmonic[4] = 15
+let harmonic[5] = 23
+let harmonic[6] = 35
+let harmonic[7] = 53
+let freq = harmonic / (window_cycles * tref)
+let f1 = freq[0]
+let f2 = freq[1]
+let f3 = freq[2]
+let f4 = freq[3]
+let f5 = freq[4]
+let f6 = freq[5]
+let f7 = freq[6]
+let f8 = freq[7]
 
-* loop gain
-ac dec 20 10 100meg
-let loop = -(v(inp_ret) - v(inn_ret)) / (v(inp) - v(inn))
-let divider = (v(inp_ret) - v(inn_ret)) / (v(outp) - v(outn))
-let loop_mag = mag(loop)
-let loop_phase = cph(loop) * 180 / pi
-let divider_mag = mag(divider) / mag(divider[0])
-meas ac loop_gain_db find vdb(loop) at=10
-meas ac crossover when loop_mag=1 fall=1
-meas ac crossover_phase find loop_phase at=crossover
-meas ac divider_pole when divider_mag=0.7071 fall=1
+* Each side carries half the differential amplitude per tone. Schroeder phases keep the crest of the sum low.
+let v_tone = 1m
+let i_tone = 10n
+let field_step = 40
 
-* dc transimpedance, loop closed through the inductors
-op
-dc v.xmag.vfield -120 120 120
-let vdiff = v(outp) - v(outn)
+* enable, then whole reference cycles until the common-mode control moved less than 1 mV over one
+let tnow = t_enable + 2 * tref
+stop when time = $&tnow
+* Cap the step at 10 ns. With 20 ns or more, gear stops with a timestep too small at a non-overlap edge of clkgen.
+tran 10n 2m
+let settled = 0
+let cycles = 0
+let tprobe = tnow - 50n
+meas tran cm_last find v(cmfb_ctl) at=$&tprobe
+while cycles < settle_limit
+  let cycles = cycles + 1
+  let tnow = tnow + tref
+  stop when time = $&tnow
+  resume
+  let tprobe = tnow - 50n
+  meas tran cm_now find v(cmfb_ctl) at=$&tprobe
+  if abs(cm_now - cm_last) < 1m
+    let settled = 1
+    break
+  end
+  let cm_last = cm_now
+end
+if settled = 0
+  echo Error: the common mode had not settled after $&settle_limit reference cycles
+  quit 1
+end
+
+* operating point at zero field, two cycles
+let zero_start = tnow
+let tnow = tnow + 2 * tref
+stop when time = $&tnow
+resume
+let zero_stop = tnow
+
+* voltage injection, one cycle to settle, then the window
+alter vtp1 sin = [ 0 $&v_tone $&f1 0 0 0 ]
+alter vtp2 sin = [ 0 $&v_tone $&f2 0 0 315 ]
+alter vtp3 sin = [ 0 $&v_tone $&f3 0 0 225 ]
+alter vtp4 sin = [ 0 $&v_tone $&f4 0 0 90 ]
+alter vtp5 sin = [ 0 $&v_tone $&f5 0 0 270 ]
+alter vtp6 sin = [ 0 $&v_tone $&f6 0 0 45 ]
+alter vtp7 sin = [ 0 $&v_tone $&f7 0 0 135 ]
+alter vtp8 sin = [ 0 $&v_tone $&f8 0 0 180 ]
+alter vtn1 sin = [ 0 -$&v_tone $&f1 0 0 0 ]
+alter vtn2 sin = [ 0 -$&v_tone $&f2 0 0 315 ]
+alter vtn3 sin = [ 0 -$&v_tone $&f3 0 0 225 ]
+alter vtn4 sin = [ 0 -$&v_tone $&f4 0 0 90 ]
+alter vtn5 sin = [ 0 -$&v_tone $&f5 0 0 270 ]
+alter vtn6 sin = [ 0 -$&v_tone $&f6 0 0 45 ]
+alter vtn7 sin = [ 0 -$&v_tone $&f7 0 0 135 ]
+alter vtn8 sin = [ 0 -$&v_tone $&f8 0 0 180 ]
+let voltage_start = tnow + tref
+let tnow = voltage_start + window_cycles * tref
+stop when time = $&tnow
+resume
+let voltage_stop = tnow
+
+* current injection, one cycle to settle, then the window
+foreach source vtp1 vtp2 vtp3 vtp4 vtp5 vtp6 vtp7 vtp8 vtn1 vtn2 vtn3 vtn4 vtn5 vtn6 vtn7 vtn8
+  alter $source sin = [ 0 0 1k ]
+end
+alter iqp1 sin = [ 0 $&i_tone $&f1 0 0 0 ]
+alter iqp2 sin = [ 0 $&i_tone $&f2 0 0 315 ]
+alter iqp3 sin = [ 0 $&i_tone $&f3 0 0 225 ]
+alter iqp4 sin = [ 0 $&i_tone $&f4 0 0 90 ]
+alter iqp5 sin = [ 0 $&i_tone $&f5 0 0 270 ]
+alter iqp6 sin = [ 0 $&i_tone $&f6 0 0 45 ]
+alter iqp7 sin = [ 0 $&i_tone $&f7 0 0 135 ]
+alter iqp8 sin = [ 0 $&i_tone $&f8 0 0 180 ]
+alter iqn1 sin = [ 0 $&i_tone $&f1 0 0 0 ]
+alter iqn2 sin = [ 0 $&i_tone $&f2 0 0 315 ]
+alter iqn3 sin = [ 0 $&i_tone $&f3 0 0 225 ]
+alter iqn4 sin = [ 0 $&i_tone $&f4 0 0 90 ]
+alter iqn5 sin = [ 0 $&i_tone $&f5 0 0 270 ]
+alter iqn6 sin = [ 0 $&i_tone $&f6 0 0 45 ]
+alter iqn7 sin = [ 0 $&i_tone $&f7 0 0 135 ]
+alter iqn8 sin = [ 0 $&i_tone $&f8 0 0 180 ]
+let tnow = tnow + tref
+let current_start = tnow
+let tnow = current_start + window_cycles * tref
+stop when time = $&tnow
+resume
+let current_stop = tnow
+
+* field step, two cycles to settle, then two to average
+foreach source iqp1 iqp2 iqp3 iqp4 iqp5 iqp6 iqp7 iqp8 iqn1 iqn2 iqn3 iqn4 iqn5 iqn6 iqn7 iqn8
+  alter $source sin = [ 0 0 1k ]
+end
+alter v.xmag.vfield dc = $&field_step
+let field_start = tnow + 2 * tref
+let tnow = field_start + 2 * tref
+stop when time = $&tnow
+resume
+let field_stop = tnow
+
+* differential signals
+let vin = v(inp) - v(inn)
+let vret = v(inp_ret) - v(inn_ret)
+let idiv = i(vtp1) - i(vtn1)
+let igate = i(vzp) - i(vzn) - idiv
+
+* Correlate each tone over the whole window. The phasor of x is the integral of x cos minus j times that of x sin.
+let vin_re = vector(8)
+let vin_im = vector(8)
+let vret_re = vector(8)
+let vret_im = vector(8)
+let idiv_re = vector(8)
+let idiv_im = vector(8)
+let igate_re = vector(8)
+let igate_im = vector(8)
+let k = 0
+while k < 8
+  let w = 2 * pi * freq[k]
+  let c = cos(w * time)
+  let s = sin(w * time)
+  let x = vin * c
+  meas tran corr integ x from=$&voltage_start to=$&voltage_stop
+  let vin_re[k] = corr
+  let x = vin * s
+  meas tran corr integ x from=$&voltage_start to=$&voltage_stop
+  let vin_im[k] = -corr
+  let x = vret * c
+  meas tran corr integ x from=$&voltage_start to=$&voltage_stop
+  let vret_re[k] = corr
+  let x = vret * s
+  meas tran corr integ x from=$&voltage_start to=$&voltage_stop
+  let vret_im[k] = -corr
+  let x = idiv * c
+  meas tran corr integ x from=$&current_start to=$&current_stop
+  let idiv_re[k] = corr
+  let x = idiv * s
+  meas tran corr integ x from=$&current_start to=$&current_stop
+  let idiv_im[k] = -corr
+  let x = igate * c
+  meas tran corr integ x from=$&current_start to=$&current_stop
+  let igate_re[k] = corr
+  let x = igate * s
+  meas tran corr integ x from=$&current_start to=$&current_stop
+  let igate_im[k] = -corr
+  let k = k + 1
+end
+
+* Middlebrook: tv from the voltage run, ti from the current run, loop gain t from both
+let tv = -(vret_re + j(vret_im)) / (vin_re + j(vin_im))
+let ti = (idiv_re + j(idiv_im)) / (igate_re + j(igate_im))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_db = 20 * log10(mag(t))
+let t_deg = cph(t) * 180 / pi
+let loading = (1 + tv) / (1 + ti)
+let logf = log10(freq)
+
+* crossover by interpolation in log frequency
+let crossings = 0
+let k = 0
+while k < 7
+  if (t_db[k] >= 0) & (t_db[k + 1] < 0)
+    let crossings = crossings + 1
+    let share = t_db[k] / (t_db[k] - t_db[k + 1])
+    let crossover_khz = 10 ^ (logf[k] + share * (logf[k + 1] - logf[k])) / 1000
+    let crossover_deg = t_deg[k] + share * (t_deg[k + 1] - t_deg[k])
+  end
+  let k = k + 1
+end
+if crossings <> 1
+  echo Error: the loop gain crossed 0 dB $&crossings times between the tones
+  quit 1
+end
+let phase_margin_deg = 180 + crossover_deg
+
+* Stand-in for the dc loop gain, taken at the lowest tone.
+let loop_gain_db = t_db[0]
+
+* The gate load divides the return by 1 + loading. Its -3 dB point is taken as the divider pole.
+let pole_gain = 20 * log10(mag(1 + loading))
+let poles = 0
+let k = 0
+while k < 7
+  if (pole_gain[k] < 3.0103) & (pole_gain[k + 1] >= 3.0103)
+    let poles = poles + 1
+    let share = (3.0103 - pole_gain[k]) / (pole_gain[k + 1] - pole_gain[k])
+    let divider_pole_khz = 10 ^ (logf[k] + share * (logf[k + 1] - logf[k])) / 1000
+  end
+  let k = k + 1
+end
+if poles = 0
+  let top = mag(loading[7])
+  let divider_pole_khz = freq[7] / top / 1000
+end
+
+* transimpedance from the magfet sense currents, the hall term added as the magfet adds it
+let vout = v(outp) - v(outn)
 let isum = v.xmag.vsense1#branch + v.xmag.vsense2#branch
-let idiff = v.xmag.vsense1#branch - v.xmag.vsense2#branch + 0.02 * v(v-sweep) / 120 * isum
-let transimpedance_kohm = abs((vdiff[2] - vdiff[0]) / (idiff[2] - idiff[0])) / 1000
-let sensitivity_mv_per_mt = abs(vdiff[2] - vdiff[0]) / 240 * 1000
+let idiff = v.xmag.vsense1#branch - v.xmag.vsense2#branch
+meas tran vout_zero avg vout from=$&zero_start to=$&zero_stop
+meas tran idiff_zero avg idiff from=$&zero_start to=$&zero_stop
+meas tran vout_field avg vout from=$&field_start to=$&field_stop
+meas tran idiff_field avg idiff from=$&field_start to=$&field_stop
+meas tran isum_field avg isum from=$&field_start to=$&field_stop
+let ihall = idiff_field + 0.02 * field_step / 120 * isum_field - idiff_zero
+let transimpedance_kohm = abs(vout_field - vout_zero) / abs(ihall) / 1000
+let sensitivity_mv_per_mt = (vout_zero - vout_field) / field_step * 1000
 
-let phase_margin_deg = 180 + crossover_phase - 360 * floor((180 + crossover_phase) / 360)
-let crossover_khz = crossover / 1000
-let divider_pole_khz = divider_pole / 1000
+print freq t_db t_deg mag(loading)
 print loop_gain_db phase_margin_deg crossover_khz divider_pole_khz transimpedance_kohm sensitivity_mv_per_mt
 .endc
 .end

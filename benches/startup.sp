@@ -11,13 +11,13 @@ brovik startup: enable to both rings running with f_a - f_b within 1% of its fin
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)
 let tref = 1/32768
 let vth = 0.5 * dvdd_level
-let window_cycles = 4
+let window_cycles = 5
 let total_cycles = 30
 let min_periods = 100
 
 * one run from power-up, long enough for a final value after the 500 us limit
 let tstop = t_enable + total_cycles * tref
-tran 20n $&tstop
+tran 10n $&tstop
 
 * difference in sliding windows of whole reference cycles, one cycle apart
 let nwin = total_cycles - window_cycles + 1

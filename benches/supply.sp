@@ -16,7 +16,7 @@ let measure_cycles = 0
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
-tran 20n 2m
+tran 10n 2m
 
 .include lib/measure.inc
 meas tran iavdd_avg avg i(vavdd) from=$&win_start to=$&win_stop

@@ -16,7 +16,7 @@ let measure_cycles = 0
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
-tran 20n 4m
+tran 10n 4m
 
 * coarse points
 compose fields values (-120) (-90) (-60) (-30) 0 30 60 90 120

@@ -40,13 +40,13 @@ def deck(title, header_path, netlist_path, control):
 
 def search_control():
     lib = ROOT / "benches/lib"
-    return ["let tnow = t_enable + 2 * tref", "stop when time = $&tnow", "tran 20n 4m", f".include {lib / 'search.inc'}"]
+    return ["let tnow = t_enable + 2 * tref", "stop when time = $&tnow", "tran 10n 4m", f".include {lib / 'search.inc'}"]
 
 
 def drift_control(code):
     lib = ROOT / "benches/lib"
     return [f"let u = {code}", f".include {lib / 'code.inc'}", "let tnow = t_enable + 2 * tref",
-            "stop when time = $&tnow", "tran 20n 2m", f".include {lib / 'drift.inc'}"]
+            "stop when time = $&tnow", "tran 10n 2m", f".include {lib / 'drift.inc'}"]
 
 
 def run(path, log):

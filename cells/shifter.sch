@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=p5 lab=out}
 C {lab_pin.sym} 20 -130 0 1 {name=p6 lab=dvdd}
 C {lab_pin.sym} -20 -100 0 0 {name=p7 lab=in}
 C {lab_pin.sym} 20 -100 0 1 {name=p8 lab=dvdd}
-T {threshold near 0.45 V, inside the ring swing at every corner} 70 -120 0 0 0.2 0.2 {}
+T {threshold 0.52 to 0.61 V over the corners, inside the ring swing} 70 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p9 lab=out}
 C {lab_pin.sym} 20 130 0 1 {name=p10 lab=vss}

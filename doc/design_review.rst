@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and worked concrete cases through it. A second reading of the plan added three cases (S1 to S3). Each finding is kept here with its fix and the test or run that covers it.
+The plan was reviewed before design work by readers who had no part in it and worked concrete cases through it. A second reading of the plan added three cases (S1 to S3). The change of the delay cell from the rail-to-rail C2MOS form to a current-steered form (see the design notes) was reviewed in the same way (D1 to D4), with short schematic runs of one ring and of a ring pair at tt, slow and fast. Each finding is kept here with its fix, or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - serious
      - Raising the trim code raises f_a - f_b. The dac bench checks the sign of its LSB, and the trim bench fails when +120 mT or the code steps move f_a - f_b the wrong way.
      - dac bench (sign_ok), trim bench (signed LSB), and the model when it lands
+   * - D1
+     - The NMOS sinks and latch halves now set the ring frequency. With 8 um2 sinks and 9.6 um2 latch halves the pair mismatch is about 0.7% (8 seeds at tt gave 0.63% rms), against 0.3% in the budget, so the ring share of the offset is about 5.5 mT sigma and the linear 3-sigma drift sum rises to about 12 mT against the 10 mT row.
+     - serious
+     - Open. Four times the area on the sinks and latch halves needs about three times the ring current to hold f0, which moves the replica current in bias. The first cut keeps the sizes and the trim bench reports the drift that results.
+     - trim bench (drift and untrimmed offset rows, 5 samples at three corners)
+   * - D2
+     - The ring frequency goes as the control current to the 0.76, so the tuning is about -3.0 MHz/V and the sensitivity about 1.25 kHz/mT at tt and 1.15 kHz/mT estimated at slow, against 1.67 and 1.3 in the plan.
+     - moderate
+     - Raise r if the convert bench shows too little margin at slow, and recheck the divider pole against the crossover.
+     - convert bench at every corner (sensitivity row), loop bench
+   * - D3
+     - A ring pair takes about 800 Newton iterations per pair period, not the 200 first stated, so the plan's cost per period still stands.
+     - moderate
+     - The CI budget is restated from the whole-converter run in the design notes.
+     - the measured cost per period in the design notes
+   * - D4
+     - The shifter threshold is 0.52 to 0.61 V over the corners, not 0.45 V, and at fast (ring high level 0.775 V) each ring shifter draws 1.9 uA from dvdd through its PMOS.
+     - minor
+     - The comment was corrected. The dvdd current is stated in the design notes and is outside the 3.3 V row.
+     - shifter netlist, design notes

@@ -26,9 +26,12 @@ xh2_9 h2_9 g h2_8 vss sg13_hv_nmos w=10.5u l=10u ng=1 m=1
 
 * field in mT
 * Change it in a stopped transient with alter on vfield of this instance, then resume.
+* The field reaches the halves through a 1 us lag, so a step between two measurements is a ramp to the solver.
 vfield field vss dc {field_mt}
+rfield field field_lag 1meg
+cfield field_lag vss 1p
 
 * hall imbalance, 1 % of the pair current per 120 mT moved from d2 to d1
-bfield d1 d2 i = 0.01 * v(field, vss) / 120 * (i(vsense1) + i(vsense2))
+bfield d1 d2 i = 0.01 * v(field_lag, vss) / 120 * (i(vsense1) + i(vsense2))
 
 .ends magfet

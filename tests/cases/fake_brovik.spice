@@ -28,3 +28,7 @@ ben en_n vss v = v(dvdd) - v(dvdd) * v(en) / v(avdd)
 cin A VSS 2f
 rout Y VSS 1meg
 .ends
+
+.subckt sg13_hv_pmos d g s b
+rchannel d s 100k
+.ends

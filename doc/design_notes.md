@@ -1,0 +1,51 @@
+# Design notes
+
+Each entry is a failure met while building the converter, with its cause and its fix. Figures name the run that gave them and say whether it was a schematic run.
+
+## Rings
+
+**The rail-to-rail C2MOS cell stopped ngspice.** The first delay cell followed the plan's form: a controlled source and a clocked C2MOS half on each output. Its stack nodes between a clock switch and the control source, or between two source segments, float whenever the switch is off. ngspice stopped with 'timestep too small' at the fast corner and in every ring_pair run at tt. With a numerical shunt it ran, but took about 2,000 Newton iterations per ring period and 35 s for 12 us of ring_pair (schematic, tt), which puts a trim sample near two hours. The cell was replaced by a current-steered form: one always-on controlled source per stage, steered by the input into one output or the other, a diode-connected NMOS sink on each output and an NMOS cross-coupled latch 1.2 times as strong. Every node now has a DC path. Two rings of it take about 200 iterations per ring period (schematic, tt, 30 us prototype run). The change and its review are in the design review.
+
+**Outputs no longer swing rail to rail.** The current-steered cell's high level is the sink's gate voltage at 0.42 uA, about 0.85 V at tt, 0.92 V at slow and 0.76 V at fast (prototype, schematic). The shifter was widened to equal 2 um devices so that its threshold sits inside that swing at every corner.
+
+**Dummy loads were dropped.** Only the out node of each ring drives a shifter. The dummies that copied that load on the other five nodes were removed, because what cancels the square law is equality between ring A and ring B, and both rings carry the same shifter on the same node. They cost 20 devices in every whole-converter Newton iteration.
+
+## Trim ladder
+
+**The first ladder did not settle.** To keep its 0.9 MOhm span source at 2% of R, the first cut used 45 MOhm units (0.5 um by 15.2 mm). With rhigh's body capacitance its time constants reach hundreds of microseconds, so 60 us after enable dac_out sat at 0.17 V against dac_mid at 1.79 V at code 0, a difference of about 80 kHz between the rings (whole converter, schematic, tt). The trim search allows about 10 us after each code step. The ladder was redrawn with units of 400 um2 (0.5 um by 800 um, 2.37 MOhm), each end held by a flipped-voltage follower whose source resistance is well below 1% of R, and a replica of the upper follower that takes its gate-source voltage out of the span. The midscale carry now settles to 0.1 LSB in 5.2 us at tt and 7.8 us at slow, and from en rising in 8.8 us and 11.7 us (dac bench and a separate enable run, schematic). The largest step over all codes is 1.29 LSB over 5 samples at tt (dac bench, schematic, tt with mismatch). The ladder output is the port dac_mid and the fixed midpoint is dac_out, so that the seven lower bits drive their switches directly and only the sign bit needs an inverter. The difference dac_out - dac_mid still rises with the code.
+
+**Driving both ends at 2% of R was not enough.** With a source resistance of 2% of R at each end the largest step was 2.66 LSB. The followers bring it under 1%.
+
+**A complementary ladder does not make the load constant.** A second ladder on the inverted bits still draws 0.33 to 1.89 V/R from the reference depending on the code, so the followers were used instead.
+
+**The sparse solver found no pivot at the 45 MOhm nodes.** At the slow corner one code gave a step of 186 LSB. The DC bench uses KLU, and it prints no figure when any step exceeds 10 LSB.
+
+## Simulation
+
+**Floating nodes need a shunt.** The switched-capacitor CMFB and the clocked stacks leave nodes with no DC path, and ngspice stopped on them. Every sign-off run uses `rshunt=1e12`, which adds 3.3 pA at 3.3 V to a node, well below the MOS junction leakage of the large devices.
+
+**TSTEP caps the time step.** ngspice limits the step to TSTEP when no TMAX is given, so a `tran 2n` ring run took 66,000 time points for 100 us.
+
+**Gear with a 20 ns cap pulled the rings together.** Two rings with no coupling at all (ideal supply, control voltages 0.5 mV apart) ran 1,487 Hz apart when each was simulated alone at reltol 1e-5, but only 367 Hz apart when simulated together with gear, reltol 1e-4 and `tran 20n` (schematic, tt, 160 us runs). The solver's shared time steps coupled the two oscillators numerically, which would have shown a dead zone near zero field and made the trim search steer on a false difference. In the same pair the difference came out as 1,420 Hz at reltol 1e-5, 1,448 Hz with gear at reltol 1e-4 and `tran 10n`, 1,477 Hz with a 5 ns cap, and 1,467 Hz with trapezoidal integration and a 10 ns cap. Every transient bench now uses gear, reltol 1e-4 and `tran 10n`, whose 39 Hz error is 0.03 mT at 1.23 kHz/mT, inside the 0.05 mT that the plan allows against a reltol 1e-5 reference. The 10 ns cap cost no more CPU than the 20 ns one (35 s against 37 s), because fewer steps were rejected.
+
+**A slow clock edge stopped gear.** The loop bench stopped with 'timestep too small' at a clkgen non-overlap edge, where an RC ramp crosses a long-channel inverter, with a 20 ns or 100 ns cap. It ran with a 10 ns cap. The sign-off options also carry `gmin=1e-11`, which cured it in the same test.
+
+**Negative values in compose.** `compose x values -120 -90` reads the list as one expression and gives -210. The benches write each negative value in parentheses.
+
+**A measure at the stop time.** `meas ... find at=` exactly at the time where a stopped transient paused fails as out of interval. The settling check probes 50 ns before each reference-cycle boundary.
+
+## Cost per period and the CI budget
+
+The first whole-converter transients (schematic, reltol 1e-4, gear, TSTEP 20 ns, about 320 devices of which 35 are rhigh) gave these costs. The trim ladder was stubbed in these runs because its first cut had not settled.
+
+| Run | Simulated | CPU | Cost |
+|---|---|---|---|
+| convert at tt, -120/0/+120 mT | 554 us | 488 s | 0.88 s per us, 0.9 s per ring period, 830 Newton iterations per us |
+| convert at slow | 737 us | 566 s | 0.77 s per us (rings near 0.87 MHz) |
+| supply at tt | 341 us | 480 s | 1.4 s per us, with the first trim ladder and its slow nodes |
+
+A measurement is one settling cycle and four or five reference cycles (at least 100 periods of the slower ring), about 150 us. One trim sample is about 57 cycles at 27 C (start-up, midscale, seven bit trials, the comparison and +120 mT) and 17 cycles at each of -40 and 85 C, about 2.8 ms or 40 minutes. Its 15 samples dominate CI. With the sweep (72 cycles at tt), three converts, start-up at slow, supply and the loop runs, CI needs about 730 CPU minutes, about 95 minutes on 8 cores, against an aim of 30 and a limit of 120.
+
+**Looser tolerances broke the bias node.** At reltol 3e-4 and 1e-3 ngspice stopped with 'timestep too small' at the ibias node, once 12 us after a field step and once with no step at all, so the sign-off keeps reltol 1e-4 and no looser setting was validated. A bench source with compliance (a PMOS mirror in place of an ideal current source on the pin) did not cure it at 3e-4.
+
+**A step in the field is now a ramp.** The magfet model takes the field through a 1 us lag, so that a field changed between two measurements of a stopped transient reaches the halves as a ramp.
