@@ -46,9 +46,9 @@ pending:
 
 test: netlists
 	@status=0; \
-	python3 tests/run_tests.py || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
+	python3 tests/run_tests.py || status=1; \
 	exit $$status
 
 sweep: netlists

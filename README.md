@@ -31,7 +31,26 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with no extracted layout, from `signoff sim signoff/brovik.toml BENCH --corner CORNER` runs of 2026-12-22 on the committed netlists (gear, reltol 1e-4, `tran 10n`). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Sensitivity | at least 1 kHz/mT | 1.233 | 1.259 | 1.201 | convert |
+| Square-law residue | at most 1 %FS | 0.064 | 0.093 | 0.055 | convert |
+| Nonlinearity, whole converter swept over ±120 mT | at most 1 %FS | 0.200 | | | sweep |
+| Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 0.988 | | | sweep |
+| 3.3 V rail current | below 35 uA | 19.05 | | | supply |
+| Amplifier phase margin | at least 55 deg | 87.4 | 81.2 | 94.7 | loop |
+| Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 305 | | startup |
+| Trim ladder largest step, 5 samples | at most 2 LSB | 1.29 | 1.30 | 1.25 | dac |
+| Trim ladder smallest step, 5 samples | at least 0 LSB | 0.33 | 0.35 | 0.25 | dac |
+| Resolution in 10 Hz (stretch, an estimate from .noise) | below 20 uT | 55.1 | 53.6 | 55.3 | noise |
+
+The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossover of 24 kHz and a divider pole of 142 kHz at tt (98 kHz at slow), and a transimpedance of 409 kOhm. The resolution stretch row is not met: flicker noise of the top current sources gives about half of the output noise.
+
+The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner in the sign-off run. A run of the trim bench at tt on the first two of those samples (`signoff sim signoff/brovik.toml trim --corner tt --samples 2`, schematic) gave untrimmed offsets of -12.2 and -14.5 mT, a trim LSB of 0.42 mT, an offset after trim of -0.02 and +0.09 mT, an untrimmed offset of -0.35 of the range toward it (3 sigma about the mean of the two), and a drift of 0.10 and 0.13 mT from -40 to 85 C with the 27 C code. A sample takes about 46 minutes of CPU: 28 minutes for the search at 27 C and about 9 minutes at each of -40 and 85 C.
+
+Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core, the datasheet, and the planted faults.
 
 ## Use
 

@@ -49,3 +49,7 @@ A measurement is one settling cycle and four or five reference cycles (at least 
 **Looser tolerances broke the bias node.** At reltol 3e-4 and 1e-3 ngspice stopped with 'timestep too small' at the ibias node, once 12 us after a field step and once with no step at all, so the sign-off keeps reltol 1e-4 and no looser setting was validated. A bench source with compliance (a PMOS mirror in place of an ideal current source on the pin) did not cure it at 3e-4.
 
 **A step in the field is now a ramp.** The magfet model takes the field through a 1 us lag, so that a field changed between two measurements of a stopped transient reaches the halves as a ramp.
+
+A trim sample at tt with the final benches (`tran 10n`, real ladder) took 46 minutes of CPU: 28 for the search at 27 C and about 9 at each other temperature. The sweep at tt took 39 minutes, a convert about 12 minutes at each corner, and start-up at slow about 12 minutes.
+
+**The start-up window was too short at slow.** Four reference cycles hold only 97 periods of ring B at +120 mT at the slow corner (0.79 MHz), so the start-up bench failed its own 100-period rule. It now uses sliding windows of five cycles.
