@@ -48,7 +48,7 @@ Every figure below is from the schematic, with no extracted layout, from `signof
 
 The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossover of 24 kHz and a divider pole of 142 kHz at tt (98 kHz at slow), and a transimpedance of 409 kOhm. The resolution stretch row is not met: flicker noise of the top current sources gives about half of the output noise.
 
-The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner in the sign-off run. A run of the trim bench at tt on the first two of those samples (`signoff sim signoff/brovik.toml trim --corner tt --samples 2`, schematic) gave untrimmed offsets of -12.2 and -14.5 mT, a trim LSB of 0.42 mT, an offset after trim of -0.02 and +0.09 mT, an untrimmed offset of -0.35 of the range toward it (3 sigma about the mean of the two), and a drift of 0.10 and 0.13 mT from -40 to 85 C with the 27 C code. A sample takes about 46 minutes of CPU: 28 minutes for the search at 27 C and about 9 minutes at each of -40 and 85 C.
+The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner. In the sign-off run of 2026-12-22 (`make test` on a clean clone, schematic) 9 of the 15 samples finished: offsets after trim within ±0.1 mT, trim LSB 0.40 to 0.43 mT, untrimmed offsets from -15.8 to +2.1 mT, and drift up to 1.14 mT with the 27 C code. The other 6 give no value (see `signoff/pending` and the design notes), so these rows are open. A sample takes about 40 minutes of CPU at tt.
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core, the datasheet, and the planted faults.
 

@@ -53,3 +53,17 @@ A measurement is one settling cycle and four or five reference cycles (at least 
 A trim sample at tt with the final benches (`tran 10n`, real ladder) took 46 minutes of CPU: 28 for the search at 27 C and about 9 at each other temperature. The sweep at tt took 39 minutes, a convert about 12 minutes at each corner, and start-up at slow about 12 minutes.
 
 **The start-up window was too short at slow.** Four reference cycles hold only 97 periods of ring B at +120 mT at the slow corner (0.79 MHz), so the start-up bench failed its own 100-period rule. It now uses sliding windows of five cycles.
+
+## Runs not made
+
+The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around every field where a ring crosses a multiple of 32.768 kHz, at tt, slow and fast) has not been run. Each ring moves about 0.6 kHz/mT, so it crosses four or five harmonics over ±120 mT, and with both rings a corner needs about 240 measurements (25 steps at each of nine or ten crossings), many hours of CPU. No result of it exists yet, and the hazard stays open in the pending list.
+
+## Open failures
+
+**Trim runs stop at the bias reference.** In the sign-off run of 2026-12-22 (schematic), fast samples 1, 3, 4 and 5 stopped in the search at 27 C with 'timestep too small' at 1.42, 1.19, 0.43 and 1.30 ms, and tt sample 4 stopped at 0.38 ms of its -40 C run, each with 'timestep too small' reported at the bench's reference mirror node (ref_bench), the same bias input where looser tolerances had failed before. A rerun of sample 4 with a 5 ns step cap passed the point where the 10 ns run stopped. The cause is not found.
+
+**The drift window is sized at zero field.** Slow sample 1 at -40 C failed its own 100-period rule at +120 mT (ring B gave 99 periods), because the number of reference cycles in a window is set once from the first settled cycle at zero field, where ring B is faster. The window must be sized for the slower ring at full field. With 6 of 15 samples giving no value, the four trim rows stand in the pending list.
+
+The sign-off run took 6,022 s (100 minutes) for `.ci/run` on a clean clone with 8 cores, against the aim of 30 minutes and the limit of 120.
+
+**A ring pair read exactly 0 Hz at its final trim code.** Sample 5 at tt read -630 Hz at code -4, -25 Hz at code -3 and exactly 0 Hz at code -2, where a step of about 520 Hz per code predicts about +495 Hz. An exact zero means that the two rings locked together at that code, over at least 0.4 mT, so near zero field the difference is pulled, by the circuit or by the solver. The sweep's fine points at tt (no mismatch) gave a slope ratio of 0.988, so the lock range there is below 0.5 mT, but the trim residual of a locked sample says nothing about its true offset.
