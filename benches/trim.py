@@ -38,15 +38,19 @@ def deck(title, header_path, netlist_path, control):
     return "\n".join(parts)
 
 
-def search_control():
+def transient(stop, steps):
+    """Enable, run to the second reference-cycle boundary after it, then the named control steps."""
     lib = ROOT / "benches/lib"
-    return ["let tnow = t_enable + 2 * tref", "stop when time = $&tnow", "tran 10n 4m", f".include {lib / 'search.inc'}"]
+    return ["let tnow = t_enable + 2 * tref", "stop when time = $&tnow", f"tran 10n {stop}",
+            *(f".include {lib / step}" for step in steps)]
+
+
+def search_control():
+    return transient("4m", ["search.inc"])
 
 
 def drift_control(code):
-    lib = ROOT / "benches/lib"
-    return [f"let u = {code}", f".include {lib / 'code.inc'}", "let tnow = t_enable + 2 * tref",
-            "stop when time = $&tnow", "tran 10n 2m", f".include {lib / 'drift.inc'}"]
+    return [f"let u = {code}", f".include {ROOT / 'benches/lib/code.inc'}", *transient("2m", ["drift.inc"])]
 
 
 def run(path, log):
