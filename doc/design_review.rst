@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
      - The en shifter is one inverter, so the counter receives an active-low enable while the plan calls it en.
      - serious
      - The shifted enable is named en_n at the top level, and the counter's enable input is to be active low. The counter bench must drive it with the polarity seen at the transistor shifter.
-     - the top-level netlist port en_n, and the counter bench when the counter lands
+     - convert bench at every corner (enable_polarity row: en_n high while en is low, low once the rings run), and the counter bench when the counter lands
    * - S2
      - A voltage-mode R-2R ladder loads an unbuffered I_ref x R_ref reference by a code-dependent current, so a carry step can reach 7 LSB (3.4 mT).
      - serious

@@ -83,6 +83,16 @@ class ConvertBench(unittest.TestCase):
         expected = 100 * abs(zero - (plus + minus) / 2) / abs((plus - minus) / 2)
         self.assertAlmostEqual(found["even_order_pct_fs"], expected, delta=0.02)
         self.assertGreater(found["fa_p120"], found["fb_p120"])
+        self.assertAlmostEqual(found["en_n_disabled_v"], 1.2, delta=0.01)
+        self.assertAlmostEqual(found["en_n_enabled_v"], 0.0, delta=0.01)
+        self.assertEqual(found["enable_polarity"], 1)
+
+    def test_enable_that_follows_en_fails_polarity(self):
+        self.rig.close()
+        self.rig = Rig([".param fake_en_invert=0"])
+        found = self.rig.values("convert")
+        self.assertAlmostEqual(found["en_n_disabled_v"], 0.0, delta=0.01)
+        self.assertEqual(found["enable_polarity"], 0)
 
     def test_stopped_ring_fails(self):
         self.rig.close()

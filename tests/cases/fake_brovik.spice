@@ -21,7 +21,7 @@ cpb pb vss 1
 bra ring_a vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pa))))
 brb ring_b vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pb))))
 bck clk_ref vss v = v(dvdd) - v(dvdd) * v(clk32k) / v(avdd)
-ben en_n vss v = v(dvdd) - v(dvdd) * v(en) / v(avdd)
+ben en_n vss v = v(dvdd) * (fake_en_invert + (1 - 2 * fake_en_invert) * v(en) / v(avdd))
 .ends
 
 .subckt sg13g2_inv_1 Y A VDD VSS

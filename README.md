@@ -42,6 +42,7 @@ Every figure below is from the schematic, with no extracted layout, from `signof
 | 3.3 V rail current | below 35 uA | 19.05 | | | supply |
 | Amplifier phase margin | at least 55 deg | 87.4 | 81.2 | 94.7 | loop |
 | Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 305 | | startup |
+| Shifted enable en_n high while en is low and low once the rings run (flag) | 1 | 1 | | | convert |
 | Trim ladder largest step, 5 samples | at most 2 LSB | 1.29 | 1.30 | 1.25 | dac |
 | Trim ladder smallest step, 5 samples | at least 0 LSB | 0.33 | 0.35 | 0.25 | dac |
 | Resolution in 10 Hz (stretch, an estimate from .noise) | below 20 uT | 55.1 | 53.6 | 55.3 | noise |
@@ -50,7 +51,7 @@ The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossov
 
 The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner. In the sign-off run of 2026-12-22 (`make test` on a clean clone, schematic) 9 of the 15 samples finished: offsets after trim within ±0.1 mT, trim LSB 0.40 to 0.43 mT, untrimmed offsets from -15.8 to +2.1 mT, and drift up to 1.14 mT with the 27 C code. The other 6 give no value (see `signoff/pending` and the design notes), so these rows are open. A sample takes about 40 minutes of CPU at tt.
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core, the datasheet, and the planted faults.
+Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core with its pair row (`signoff/ring_pair.toml` has no layout yet), the datasheet, and the planted faults.
 
 ## Use
 
@@ -60,7 +61,7 @@ The main job, the whole converter swept over ±120 mT at the typical corner:
 
     make sweep
 
-The tests (the measurement tests, then `signoff run` on every configuration, then the open items):
+The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the converter and `signoff/ring_pair.toml` for the drawn core, then the open items and the measurement tests):
 
     make test
 

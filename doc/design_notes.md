@@ -32,6 +32,8 @@ Each entry is a failure met while building the converter, with its cause and its
 
 **Negative values in compose.** `compose x values -120 -90` reads the list as one expression and gives -210. The benches write each negative value in parentheses.
 
+**A comparison in `let` is a redirection.** `let flag = (a > b) & (c < d)` in a control block sent the output to a file and left the vector undefined, so a print that named it printed nothing. Comparisons are written inside `if`, which parses them as expressions.
+
 **A measure at the stop time.** `meas ... find at=` exactly at the time where a stopped transient paused fails as out of interval. The settling check probes 50 ns before each reference-cycle boundary.
 
 ## Cost per period and the CI budget
@@ -51,6 +53,8 @@ A measurement is one settling cycle and four or five reference cycles (at least 
 **A step in the field is now a ramp.** The magfet model takes the field through a 1 us lag, so that a field changed between two measurements of a stopped transient reaches the halves as a ramp.
 
 A trim sample at tt with the final benches (`tran 10n`, real ladder) took 46 minutes of CPU: 28 for the search at 27 C and about 9 at each other temperature. The sweep at tt took 39 minutes, a convert about 12 minutes at each corner, and start-up at slow about 12 minutes.
+
+**Time-outs were too close to the wall time.** A sign-off run on a machine with a few other jobs lost the sweep (60 minutes), the start-up (30) and 14 of 15 trim samples (90), whose unloaded wall times are about 39, 12 and 46 minutes. Each bench's time-out is now at least three times its unloaded wall time (sweep 120, start-up 40, trim 150, convert 40), because a time-out guards against a hung run and is no budget.
 
 **The start-up window was too short at slow.** Four reference cycles hold only 97 periods of ring B at +120 mT at the slow corner (0.79 MHz), so the start-up bench failed its own 100-period rule. It now uses sliding windows of five cycles.
 
