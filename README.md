@@ -31,25 +31,25 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Results
 
-Every figure below is from the schematic, with no extracted layout, from `signoff sim signoff/brovik.toml BENCH --corner CORNER` runs of 2026-12-22 on the committed netlists (gear, reltol 1e-4, `tran 10n`). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
+Every figure below is from the schematic, with no extracted layout, from the sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 95c32ba, gear, reltol 1e-4, `tran 10n`). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Sensitivity | at least 1 kHz/mT | 1.233 | 1.259 | 1.201 | convert |
-| Square-law residue | at most 1 %FS | 0.064 | 0.093 | 0.055 | convert |
+| Sensitivity | at least 1 kHz/mT | 1.241 | 1.259 | 1.201 | convert |
+| Square-law residue | at most 1 %FS | 0.035 | 0.093 | 0.055 | convert |
 | Nonlinearity, whole converter swept over ±120 mT | at most 1 %FS | 0.200 | | | sweep |
 | Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 0.988 | | | sweep |
 | 3.3 V rail current | below 35 uA | 19.05 | | | supply |
 | Amplifier phase margin | at least 55 deg | 87.4 | 81.2 | 94.7 | loop |
 | Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 305 | | startup |
-| Shifted enable en_n high while en is low and low once the rings run (flag) | 1 | 1 | | | convert |
+| Shifted enable en_n high while en is low and low once the rings run (flag) | 1 | 1 | 1 | 1 | convert |
 | Trim ladder largest step, 5 samples | at most 2 LSB | 1.29 | 1.30 | 1.25 | dac |
-| Trim ladder smallest step, 5 samples | at least 0 LSB | 0.33 | 0.35 | 0.25 | dac |
+| Trim ladder smallest step, 5 samples | at least 0 LSB | 0.33 | 0.36 | 0.25 | dac |
 | Resolution in 10 Hz (stretch, an estimate from .noise) | below 20 uT | 55.1 | 53.6 | 55.3 | noise |
 
-The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossover of 24 kHz and a divider pole of 142 kHz at tt (98 kHz at slow), and a transimpedance of 409 kOhm. The resolution stretch row is not met: flicker noise of the top current sources gives about half of the output noise.
+The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossover of 24 kHz and a divider pole of 142 kHz at tt (98 kHz at slow, 210 kHz at fast), and a transimpedance of 409 kOhm. The resolution stretch row is not met: flicker noise of the top current sources gives about half of the output noise.
 
-The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner. In the sign-off run of 2026-12-22 (`make test` on a clean clone, schematic) 9 of the 15 samples finished: offsets after trim within ±0.1 mT, trim LSB 0.40 to 0.43 mT, untrimmed offsets from -15.8 to +2.1 mT, and drift up to 1.14 mT with the 27 C code. The other 6 give no value (see `signoff/pending` and the design notes), so these rows are open. A sample takes about 40 minutes of CPU at tt.
+The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner. In the same sign-off run 9 of the 15 samples finished: offsets after trim within ±0.1 mT, trim LSB 0.40 to 0.43 mT, untrimmed offsets from -15.8 to +2.1 mT, and drift up to 1.14 mT with the 27 C code. The other 6 give no value (see `signoff/pending` and the design notes), so these rows are open. A sample takes about 45 minutes of CPU at tt.
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core with its pair row (`signoff/ring_pair.toml` has no layout yet), the datasheet, and the planted faults.
 

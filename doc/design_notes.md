@@ -48,13 +48,33 @@ The first whole-converter transients (schematic, reltol 1e-4, gear, TSTEP 20 ns,
 
 A measurement is one settling cycle and four or five reference cycles (at least 100 periods of the slower ring), about 150 us. One trim sample is about 57 cycles at 27 C (start-up, midscale, seven bit trials, the comparison and +120 mT) and 17 cycles at each of -40 and 85 C, about 2.8 ms or 40 minutes. Its 15 samples dominate CI. With the sweep (72 cycles at tt), three converts, start-up at slow, supply and the loop runs, CI needs about 730 CPU minutes, about 95 minutes on 8 cores, against an aim of 30 and a limit of 120.
 
+### CPU of the sign-off run of 2026-12-23
+
+`.ci/run` on a clean clone of commit 95c32ba, 8 cores, schematic. Each run is one ngspice thread and the sign-off runs at most eight at once, so a run's wall time, taken from the times of the files in its run folder, stands for its CPU. The decks do not print `rusage` yet, so the cost a ring period is taken from the simulated time (each ring near 1 MHz, so one simulated microsecond is about one period of each ring).
+
+| Bench | Corner or sample | Minutes | Simulated | Cost |
+|---|---|---|---|---|
+| convert | tt, slow, fast | 10.8, 11.8, 11.8 | 0.62, 0.74, 0.65 ms | 1.05, 0.96, 1.10 s per us |
+| sweep | tt | 37.9 | 2.14 ms | 1.06 s per us |
+| supply | tt | 5.3 | 0.31 ms | 1.02 s per us |
+| loop | tt, slow, fast | 4.1, 4.3, 4.3 | 0.80 to 0.83 ms | 0.31 s per us (rings held in reset) |
+| startup | slow | 15.6 | | |
+| noise | tt, slow, fast | 0.1, 0.2, 0.1 | .noise | |
+| dac | 3 corners, 5 samples each and the nominal | 0.2 to 0.4 each, 5.5 in all | DC and a short transient | |
+| trim | tt samples 1 to 5 | 44.8, 47.4, 45.6, 32.4 (stopped), 46.3 | 1.87 to 2.55 ms | 1.04 to 1.12 s per us |
+| trim | slow samples 1 to 5 | 30.7 (stopped), 38.0, 35.0, 37.4, 36.1 | 2.02 to 2.85 ms | 0.79 to 0.92 s per us |
+| trim | fast samples 1 to 5 | 25.0, 46.4, 21.2, 7.8, 22.4 (1, 3, 4 and 5 stopped) | 0.37 to 2.55 ms | 1.04 to 1.26 s per us |
+| total | | 628 | | |
+
+The whole `.ci/run` took 5,856 s (98 minutes) of wall time, against the aim of 30 minutes and the limit of 120. With eight runs at once, a ring period cost about 1.0 to 1.1 s against 0.9 s measured alone. The trim bench takes 517 of the 628 CPU-minutes.
+
 **Looser tolerances broke the bias node.** At reltol 3e-4 and 1e-3 ngspice stopped with 'timestep too small' at the ibias node, once 12 us after a field step and once with no step at all, so the sign-off keeps reltol 1e-4 and no looser setting was validated. A bench source with compliance (a PMOS mirror in place of an ideal current source on the pin) did not cure it at 3e-4.
 
 **A step in the field is now a ramp.** The magfet model takes the field through a 1 us lag, so that a field changed between two measurements of a stopped transient reaches the halves as a ramp.
 
 A trim sample at tt with the final benches (`tran 10n`, real ladder) took 46 minutes of CPU: 28 for the search at 27 C and about 9 at each other temperature. The sweep at tt took 39 minutes, a convert about 12 minutes at each corner, and start-up at slow about 12 minutes.
 
-**Time-outs were too close to the wall time.** A sign-off run on a machine with a few other jobs lost the sweep (60 minutes), the start-up (30) and 14 of 15 trim samples (90), whose unloaded wall times are about 39, 12 and 46 minutes. Each bench's time-out is now at least three times its unloaded wall time (sweep 120, start-up 40, trim 150, convert 40), because a time-out guards against a hung run and is no budget.
+**Time-outs were too close to the wall time.** A sign-off run on a machine with a few other jobs lost the sweep (60 minutes), the start-up (30) and 14 of 15 trim samples (90), whose unloaded wall times are about 39, 12 and 46 minutes. Each bench's time-out is now at least three times its wall time in the sign-off run of 2026-12-23 (table above): sweep 120 against 37.9 minutes, start-up 50 against 15.6, trim 150 against 47.4, convert 40 against 11.8, and the default 30 for loop, supply, noise and dac, whose runs take at most 5.3 minutes. A time-out guards against a hung run and is no budget. The start-up time-out was first set to 40, and the sign-off run showed 15.6 minutes, so it was raised to 50 after that run.
 
 **The start-up window was too short at slow.** Four reference cycles hold only 97 periods of ring B at +120 mT at the slow corner (0.79 MHz), so the start-up bench failed its own 100-period rule. It now uses sliding windows of five cycles.
 
@@ -68,6 +88,6 @@ The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around
 
 **The drift window is sized at zero field.** Slow sample 1 at -40 C failed its own 100-period rule at +120 mT (ring B gave 99 periods), because the number of reference cycles in a window is set once from the first settled cycle at zero field, where ring B is faster. The window must be sized for the slower ring at full field. With 6 of 15 samples giving no value, the four trim rows stand in the pending list.
 
-The sign-off run took 6,022 s (100 minutes) for `.ci/run` on a clean clone with 8 cores, against the aim of 30 minutes and the limit of 120.
+The sign-off run of 2026-12-22 took 6,022 s (100 minutes) for `.ci/run` on a clean clone with 8 cores, and that of 2026-12-23 took 5,856 s, against the aim of 30 minutes and the limit of 120. The second run stopped on the same six trim samples at the same simulated times, and its finished samples fall in the same ranges.
 
 **A ring pair read exactly 0 Hz at its final trim code.** Sample 5 at tt read -630 Hz at code -4, -25 Hz at code -3 and exactly 0 Hz at code -2, where a step of about 520 Hz per code predicts about +495 Hz. An exact zero means that the two rings locked together at that code, over at least 0.4 mT, so near zero field the difference is pulled, by the circuit or by the solver. The sweep's fine points at tt (no mismatch) gave a slope ratio of 0.988, so the lock range there is below 0.5 mT, but the trim residual of a locked sample says nothing about its true offset.
