@@ -35,7 +35,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 unit:
 	python3 tests/run_tests.py
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -51,9 +51,45 @@ test: netlists
 	python3 tests/run_tests.py || status=1; \
 	exit $$status
 
-sweep: netlists
+sweep: netlists layout
 	signoff sim signoff/brovik.toml sweep --corner tt
 
-# recorded in the design notes, outside CI because of its cost
-harmonics: netlists
-	signoff sim signoff/brovik.toml harmonics --corner tt,slow,fast
+# recorded in the design notes, outside CI because of their cost
+.PHONY: ripple harmonics
+ripple: netlists layout
+	signoff sim signoff/brovik.toml ripple --corner slow
+
+harmonics: netlists layout
+	signoff sim signoff/brovik.toml harmonics --corner tt
+
+# offset of one mismatch sample split by source, outside CI because of its cost (SEED, TEMP)
+.PHONY: offset-split
+offset-split: netlists layout
+	signoff extract signoff/brovik.toml ring_pair
+	python3 benches/offset_split.py --seed $(or $(SEED),1) --temp $(or $(TEMP),27) --ring-parts
+
+# drawn ring pair core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+RING_PAIR_GDS := build/gds/ring_pair.gds
+RING_PAIR_LVS := build/lvs/ring_pair.spice
+
+.PHONY: layout layout-plot
+layout: $(RING_PAIR_GDS) $(RING_PAIR_LVS)
+
+# magic reads the script from the project root; a Tcl error leaves no GDS behind
+$(RING_PAIR_GDS): layout/ring_pair.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_pair.tcl </dev/null >$(@D)/ring_pair.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/ring_pair.log; exit 1; }
+
+# one file for signoff's lvs, without the wire-load estimates that the layout replaces
+$(RING_PAIR_LVS): src/ring_pair.spice src/ring.spice $(NETLIST)/delay_cell.spice $(NETLIST)/shifter.spice
+	@mkdir -p $(@D)
+	{ cat src/ring_pair.spice; sed '/^cwire_/d' src/ring.spice; \
+	  cat $(NETLIST)/delay_cell.spice $(NETLIST)/shifter.spice; } >$@
+
+layout-plot: doc/ring_pair_layout.png
+doc/ring_pair_layout.png: $(RING_PAIR_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

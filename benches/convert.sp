@@ -1,6 +1,4 @@
 brovik convert: ring frequencies at -120, 0 and +120 mT
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
 .include $ROOT/src/brovik.spice
 .include lib/fixture.inc
 .csparam dvdd_level={dvdd}
@@ -8,11 +6,7 @@ brovik convert: ring frequencies at -120, 0 and +120 mT
 
 .control
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl) v(en_n)
-let tref = 1/32768
-let vth = 0.5 * dvdd_level
-let min_periods = 100
-let settle_limit = 16
-let measure_cycles = 0
+.include lib/window.inc
 
 * enable, then the first cycle boundaries after it
 let tnow = t_enable + 2 * tref
@@ -51,5 +45,6 @@ let even_order_pct_fs = 100 * abs(d_0 - (d_p + d_m) / 2) / abs((d_p - d_m) / 2)
 print fa_m120 fb_m120 fa_0 fb_0 fa_p120 fb_p120
 print sensitivity_khz_per_mt even_order_pct_fs
 print en_n_disabled_v en_n_enabled_v enable_polarity
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

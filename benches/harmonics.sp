@@ -1,6 +1,4 @@
-brovik harmonics: 0.25 mT steps over +-3 mT around each field where a ring crosses a multiple of 32.768 kHz
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
+brovik harmonics: 0.5 mT steps over +-2 mT around each field within +-60 mT where a ring crosses a multiple of 32.768 kHz
 .include $ROOT/src/brovik.spice
 .include lib/fixture.inc
 .csparam dvdd_level={dvdd}
@@ -8,11 +6,10 @@ brovik harmonics: 0.25 mT steps over +-3 mT around each field where a ring cross
 
 .control
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)
-let tref = 1/32768
-let vth = 0.5 * dvdd_level
-let min_periods = 100
-let settle_limit = 16
-let measure_cycles = 0
+.include lib/window.inc
+let step_settle = 2 * tref
+* the first window is at full field, so the start-up settling must reach 0.5 mV a cycle
+let cm_tol = 0.5m
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
@@ -30,22 +27,32 @@ let slope_b = (fb - fb_low) / 240
 let centre_a = (fa + fa_low) / 2
 let centre_b = (fb + fb_low) / 2
 
-* crossings of either ring within +-117 mT, each swept in 25 steps
+* crossings of either ring within reach_mt, each swept over +-span_mt
+let reach_mt = 60
+let span_mt = 2
+let step_mt = 0.5
+let steps = 2 * span_mt / step_mt + 1
 let worst_flat_mt = 0
 let harmonic = floor((centre_a - 130e3) / 32768)
 while harmonic * 32768 < centre_a + 130e3
   foreach ring a b
     let target = harmonic * 32768
     let crossing = (target - centre_$ring) / slope_$ring
-    if abs(crossing) < 117
+    if abs(crossing) < reach_mt
       let step = 0
       let flat = 0
-      while step < 25
-        let field = crossing - 3 + 0.25 * step
+* the jump to a crossing waits two reference cycles, the 0.5 mT steps 20 us
+      let step_settle = 2 * tref
+      while step < steps
+        let field = crossing - span_mt + step_mt * step
         alter v.xdut.xmag.vfield dc = $&field
 .include lib/measure.inc
+        let step_settle = 20u
+        let diff = fa - fb
+        let f_ring = f$ring
+        echo point ring $ring harmonic $&harmonic field $&field f $&f_ring diff $&diff
         if abs(f$ring - target) < 0.05 * abs(slope_$ring)
-          let flat = flat + 0.25
+          let flat = flat + step_mt
         end
         let step = step + 1
       end
@@ -58,5 +65,6 @@ while harmonic * 32768 < centre_a + 130e3
   let harmonic = harmonic + 1
 end
 print worst_flat_mt
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

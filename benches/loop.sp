@@ -5,9 +5,6 @@ brovik loop: differential loop gain of the mop by injection at its inputs, with 
 .include $ROOT/build/netlist/divider.spice
 .include $ROOT/build/netlist/cmfb.spice
 .include $ROOT/build/netlist/clkgen.spice
-.include $ROOT/build/netlist/delay_cell.spice
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
 .param field_mt=0
 .param t_en=5u
 .param tref={1/32768}
@@ -15,7 +12,8 @@ brovik loop: differential loop gain of the mop by injection at its inputs, with 
 
 * supplies, clock and enable
 vavdd avdd 0 {vdd}
-iibias avdd ibias 1u
+vdvdd dvdd 0 {dvdd}
+.include lib/reference.inc
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*tref-5n} {tref})
 rclk clk_src clk32k 1k
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100n} {vdd})
@@ -28,12 +26,12 @@ vhold ring_hold 0 {vdd}
 
 * converter core
 xbias ibias en vbn vbp vtop vcp vcn vg vrep avdd 0 bias
-xclk clk32k en phi1 phi1b phi2 phi2b hold holdb avdd 0 clkgen
+xclk clk32k en phi1b phi2b hold avdd 0 clkgen
 xmag d1 d2 vg 0 magfet
 xmop outp outn inp inn nullp nulln d1 d2 cmfb_ctl vtop vcp vcn vbn en avdd 0 mop
 xdiv outp outn inp_ret inn_ret 0 divider
-xcmfb outp outn cmfb_ctl vrep vtop phi1 phi1b phi2 phi2b hold holdb avdd 0 cmfb
-xrings outp outn ring_hold ring_a ring_b avdd 0 ring_pair
+xcmfb outp outn cmfb_ctl vrep vtop phi1b phi2b avdd 0 cmfb
+xrings outp outn ring_hold ring_a ring_b avdd dvdd 0 ring_pair
 
 * voltage injection, eight tones in series between each divider return and its mop gate
 * The tones sit on odd multiples of 1/(6 tref), so every tone and every clock harmonic has whole periods in a six-cycle window.
@@ -80,24 +78,9 @@ save v.xmag.vsense1#branch v.xmag.vsense2#branch
 let tref = 1/32768
 let settle_limit = 40
 let window_cycles = 6
-let harmonic = vector(8)
-let harmonic[0] = 1
-let harmonic[1] = 3
-let harmonic[2] = 5
-let harmonic[3] = 9
-let harmonic[4] = 15
-let harmonic[5] = 23
-let harmonic[6] = 35
-let harmonic[7] = 53
+compose harmonic values 1 3 5 9 15 23 35 53
 let freq = harmonic / (window_cycles * tref)
-let f1 = freq[0]
-let f2 = freq[1]
-let f3 = freq[2]
-let f4 = freq[3]
-let f5 = freq[4]
-let f6 = freq[5]
-let f7 = freq[6]
-let f8 = freq[7]
+compose phases values 0 315 225 90 270 45 135 180
 
 * Each side carries half the differential amplitude per tone. Schroeder phases keep the crest of the sum low.
 let v_tone = 1m
@@ -109,27 +92,9 @@ let tnow = t_enable + 2 * tref
 stop when time = $&tnow
 * Cap the step at 10 ns. With 20 ns or more, gear stops with a timestep too small at a non-overlap edge of clkgen.
 tran 10n 2m
-let settled = 0
-let cycles = 0
-let tprobe = tnow - 50n
-meas tran cm_last find v(cmfb_ctl) at=$&tprobe
-while cycles < settle_limit
-  let cycles = cycles + 1
-  let tnow = tnow + tref
-  stop when time = $&tnow
-  resume
-  let tprobe = tnow - 50n
-  meas tran cm_now find v(cmfb_ctl) at=$&tprobe
-  if abs(cm_now - cm_last) < 1m
-    let settled = 1
-    break
-  end
-  let cm_last = cm_now
-end
-if settled = 0
-  echo Error: the common mode had not settled after $&settle_limit reference cycles
-  quit 1
-end
+let cm_ready = 0
+set cm_node = cmfb_ctl
+.include lib/settle.inc
 
 * operating point at zero field, two cycles
 let zero_start = tnow
@@ -139,22 +104,15 @@ resume
 let zero_stop = tnow
 
 * voltage injection, one cycle to settle, then the window
-alter vtp1 sin = [ 0 $&v_tone $&f1 0 0 0 ]
-alter vtp2 sin = [ 0 $&v_tone $&f2 0 0 315 ]
-alter vtp3 sin = [ 0 $&v_tone $&f3 0 0 225 ]
-alter vtp4 sin = [ 0 $&v_tone $&f4 0 0 90 ]
-alter vtp5 sin = [ 0 $&v_tone $&f5 0 0 270 ]
-alter vtp6 sin = [ 0 $&v_tone $&f6 0 0 45 ]
-alter vtp7 sin = [ 0 $&v_tone $&f7 0 0 135 ]
-alter vtp8 sin = [ 0 $&v_tone $&f8 0 0 180 ]
-alter vtn1 sin = [ 0 -$&v_tone $&f1 0 0 0 ]
-alter vtn2 sin = [ 0 -$&v_tone $&f2 0 0 315 ]
-alter vtn3 sin = [ 0 -$&v_tone $&f3 0 0 225 ]
-alter vtn4 sin = [ 0 -$&v_tone $&f4 0 0 90 ]
-alter vtn5 sin = [ 0 -$&v_tone $&f5 0 0 270 ]
-alter vtn6 sin = [ 0 -$&v_tone $&f6 0 0 45 ]
-alter vtn7 sin = [ 0 -$&v_tone $&f7 0 0 135 ]
-alter vtn8 sin = [ 0 -$&v_tone $&f8 0 0 180 ]
+let k = 0
+while k < 8
+  let tone = k + 1
+  let tone_freq = freq[k]
+  let tone_phase = phases[k]
+  alter vtp$&tone sin = [ 0 $&v_tone $&tone_freq 0 0 $&tone_phase ]
+  alter vtn$&tone sin = [ 0 -$&v_tone $&tone_freq 0 0 $&tone_phase ]
+  let k = k + 1
+end
 let voltage_start = tnow + tref
 let tnow = voltage_start + window_cycles * tref
 stop when time = $&tnow
@@ -162,25 +120,17 @@ resume
 let voltage_stop = tnow
 
 * current injection, one cycle to settle, then the window
-foreach source vtp1 vtp2 vtp3 vtp4 vtp5 vtp6 vtp7 vtp8 vtn1 vtn2 vtn3 vtn4 vtn5 vtn6 vtn7 vtn8
-  alter $source sin = [ 0 0 1k ]
+let k = 0
+while k < 8
+  let tone = k + 1
+  let tone_freq = freq[k]
+  let tone_phase = phases[k]
+  alter vtp$&tone sin = [ 0 0 1k ]
+  alter vtn$&tone sin = [ 0 0 1k ]
+  alter iqp$&tone sin = [ 0 $&i_tone $&tone_freq 0 0 $&tone_phase ]
+  alter iqn$&tone sin = [ 0 $&i_tone $&tone_freq 0 0 $&tone_phase ]
+  let k = k + 1
 end
-alter iqp1 sin = [ 0 $&i_tone $&f1 0 0 0 ]
-alter iqp2 sin = [ 0 $&i_tone $&f2 0 0 315 ]
-alter iqp3 sin = [ 0 $&i_tone $&f3 0 0 225 ]
-alter iqp4 sin = [ 0 $&i_tone $&f4 0 0 90 ]
-alter iqp5 sin = [ 0 $&i_tone $&f5 0 0 270 ]
-alter iqp6 sin = [ 0 $&i_tone $&f6 0 0 45 ]
-alter iqp7 sin = [ 0 $&i_tone $&f7 0 0 135 ]
-alter iqp8 sin = [ 0 $&i_tone $&f8 0 0 180 ]
-alter iqn1 sin = [ 0 $&i_tone $&f1 0 0 0 ]
-alter iqn2 sin = [ 0 $&i_tone $&f2 0 0 315 ]
-alter iqn3 sin = [ 0 $&i_tone $&f3 0 0 225 ]
-alter iqn4 sin = [ 0 $&i_tone $&f4 0 0 90 ]
-alter iqn5 sin = [ 0 $&i_tone $&f5 0 0 270 ]
-alter iqn6 sin = [ 0 $&i_tone $&f6 0 0 45 ]
-alter iqn7 sin = [ 0 $&i_tone $&f7 0 0 135 ]
-alter iqn8 sin = [ 0 $&i_tone $&f8 0 0 180 ]
 let tnow = tnow + tref
 let current_start = tnow
 let tnow = current_start + window_cycles * tref
@@ -308,5 +258,6 @@ let sensitivity_mv_per_mt = (vout_zero - vout_field) / field_step * 1000
 
 print freq t_db t_deg mag(loading)
 print loop_gain_db phase_margin_deg crossover_khz divider_pole_khz transimpedance_kohm sensitivity_mv_per_mt
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

@@ -1,14 +1,15 @@
-brovik noise: differential output noise of the mop referred to the field, an estimate from .noise
+brovik noise: noise of the mop and of the ring control sources referred to the field, an estimate from .noise
 .include $ROOT/build/netlist/bias.spice
 .include $ROOT/build/netlist/magfet.spice
 .include $ROOT/build/netlist/mop.spice
 .include $ROOT/build/netlist/divider.spice
+.include $ROOT/build/netlist/delay_cell.spice
 .param field_mt=0
 .csparam supply={vdd}
 
 * supplies and references
 vavdd avdd 0 {vdd}
-iibias avdd ibias 1u
+.include lib/reference.inc
 ven en 0 {vdd}
 vnullp nullp 0 1.8 ac 1
 vnulln nulln 0 1.8
@@ -23,6 +24,17 @@ xdiv outp outn inp inn 0 divider
 * Its value is found below from the cmfb charge balance, in which the output common mode minus vrep equals cmfb_ctl minus vtop.
 * The rings are left out because they load the outputs only with gates.
 vcmfb cmfb_ctl 0 2
+
+* the controlled source of a ring stage, steered into its held output
+* Its gate-referred noise sets the stage delay, since the stage takes all of its current.
+vctrl_src cell_ctrl 0 dc 2 ac 1
+vcell_a cell_a 0 0
+vcell_ab cell_ab 0 {vdd}
+vcell_yb cell_yb 0 0
+vcell_sense cell_y cell_held 0
+vcell_y cell_held 0 0.3
+hcell cell_i 0 vcell_sense 1
+xcell cell_a cell_ab cell_y cell_yb cell_ctrl avdd 0 delay_cell
 
 .control
 save all
@@ -74,6 +86,7 @@ op
 let vout_zero = v(outp) - v(outn)
 let volt_per_mt = (vout_zero - $vout_field) / $field_step
 let output_cm = (v(outp) + v(outn)) / 2
+set output_cm = "$&output_cm"
 set volt_per_mt = "$&volt_per_mt"
 let cmfb_ctl_v = $cmfb_ctl_v
 print cmfb_ctl_v output_cm v(vrep) volt_per_mt
@@ -83,12 +96,7 @@ print cmfb_ctl_v output_cm v(vrep) volt_per_mt
 noise v(outp, outn) vnullp dec 20 0.1 10 1
 setplot previous
 
-* trapezoids in log frequency
-let weight = frequency * ln(10) / 20
-let last = length(frequency) - 1
-let weight[0] = weight[0] / 2
-let weight[last] = weight[last] / 2
-let points = length(frequency)
+.include lib/weights.inc
 
 * The integrated plot of ngspice misadds the sources of the kit devices, so the shares come from the spectral densities.
 let output_power = mean(onoise_spectrum ^ 2 * weight) * points
@@ -96,7 +104,20 @@ let divider_density = onoise_n.xdiv.xr1p.nr1 ^ 2 + onoise_n.xdiv.xr1n.nr1 ^ 2 + 
 let divider_power = mean(divider_density * weight) * points
 let output_noise_uv = sqrt(output_power) * 1e6
 let divider_noise_pct = 100 * divider_power / output_power
-let resolution_ut = sqrt(output_power) / $volt_per_mt * 1000
-print output_noise_uv divider_noise_pct resolution_ut
+let amplifier_ut = sqrt(output_power) / $volt_per_mt * 1000
+print output_noise_uv divider_noise_pct amplifier_ut
+set amplifier_ut = "$&amplifier_ut"
+
+* Ring control sources at the output common mode, gate-referred. Each of the three sources of a ring sets one third of
+* its period, and the two rings are independent, so the field-referred share is sqrt(2/3) of one source over the gain.
+alter vctrl_src dc = $output_cm
+op
+noise v(cell_i) vctrl_src dec 20 0.1 10 1
+setplot previous
+.include lib/weights.inc
+let source_power = mean(inoise_spectrum ^ 2 * weight) * points
+let rings_ut = sqrt(source_power * 2 / 3) / $volt_per_mt * 1000
+let resolution_ut = sqrt($amplifier_ut ^ 2 + rings_ut ^ 2)
+print rings_ut resolution_ut
 .endc
 .end

@@ -1,6 +1,4 @@
 brovik startup: enable to both rings running with f_a - f_b within 1% of its final value, at +120 mT
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
 .include $ROOT/src/brovik.spice
 .include lib/fixture.inc
 .param field_mt=120
@@ -11,13 +9,26 @@ brovik startup: enable to both rings running with f_a - f_b within 1% of its fin
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)
 let tref = 1/32768
 let vth = 0.5 * dvdd_level
-let window_cycles = 5
-let total_cycles = 30
+let total_cycles = 24
 let min_periods = 100
 
 * one run from power-up, long enough for a final value after the 500 us limit
 let tstop = t_enable + total_cycles * tref
 tran 10n $&tstop
+
+* windows sized from the slower ring in the last cycle, which runs at full field
+let win_start = tstop - tref
+let win_stop = tstop
+.include lib/count.inc
+let nmin = na
+if nb < na
+  let nmin = nb
+end
+if nmin < 2
+  echo Error: a ring had stopped in the last reference cycle, na = $&na nb = $&nb
+  quit 1
+end
+let window_cycles = floor((min_periods + 1) / nmin) + 1
 
 * difference in sliding windows of whole reference cycles, one cycle apart
 let nwin = total_cycles - window_cycles + 1
@@ -62,5 +73,6 @@ if settle_us > 1e6 * (ends[nwin - 2] - t_enable)
   quit 1
 end
 print final_diff settle_us
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

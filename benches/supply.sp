@@ -1,6 +1,4 @@
 brovik supply: avdd rail current averaged over whole reference cycles, rings running at zero field
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
 .include $ROOT/src/brovik.spice
 .include lib/fixture.inc
 .csparam dvdd_level={dvdd}
@@ -8,11 +6,7 @@ brovik supply: avdd rail current averaged over whole reference cycles, rings run
 
 .control
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl) i(vavdd)
-let tref = 1/32768
-let vth = 0.5 * dvdd_level
-let min_periods = 100
-let settle_limit = 16
-let measure_cycles = 0
+.include lib/window.inc
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
@@ -22,5 +16,6 @@ tran 10n 2m
 meas tran iavdd_avg avg i(vavdd) from=$&win_start to=$&win_stop
 let iavdd_ua = -1e6 * iavdd_avg
 print fa fb iavdd_ua
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

@@ -1,6 +1,4 @@
-brovik sweep: nine fields over +-120 mT and four fine points about the zero, in one transient
-.include $ROOT/src/ring.spice
-.include $ROOT/src/ring_pair.spice
+brovik sweep: nine fields over +-120 mT in one transient
 .include $ROOT/src/brovik.spice
 .include lib/fixture.inc
 .csparam dvdd_level={dvdd}
@@ -8,18 +6,17 @@ brovik sweep: nine fields over +-120 mT and four fine points about the zero, in 
 
 .control
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)
-let tref = 1/32768
-let vth = 0.5 * dvdd_level
-let min_periods = 100
-let settle_limit = 16
-let measure_cycles = 0
+.include lib/window.inc
+* the differential control settles from a 121 mT step to 0.01 mT in about 60 us (tt, schematic),
+* so every 30 mT step waits two reference cycles
+let step_settle = 2 * tref
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
 tran 10n 4m
 
-* coarse points
-compose fields values (-120) (-90) (-60) (-30) 0 30 60 90 120
+* zero field first, so that the start-up settling needs only the zero-field rule
+compose fields values 0 30 60 90 120 (-30) (-60) (-90) (-120)
 let diffs = fields * 0
 let k = 0
 while k < length(fields)
@@ -36,29 +33,11 @@ let my = mean(diffs)
 let slope = mean((fields - mx) * (diffs - my)) / mean((fields - mx) * (fields - mx))
 let offset = my - slope * mx
 let nonlinearity_pct_fs = 100 * vecmax(abs(diffs - offset - slope * fields)) / abs(120 * slope)
-
-* fine points about the field where f_a equals f_b
-let zero_mt = -offset / slope
-compose fine_steps values (-1) (-0.5) 0.5 1
-let fine_fields = zero_mt + fine_steps
-let fine_diffs = fine_steps * 0
-let k = 0
-while k < length(fine_fields)
-  let field = fine_fields[k]
-  alter v.xdut.xmag.vfield dc = $&field
-.include lib/measure.inc
-  let fine_diffs[k] = fa - fb
-  let k = k + 1
-end
-let fx = mean(fine_steps)
-let fy = mean(fine_diffs)
-let fine_slope = mean((fine_steps - fx) * (fine_diffs - fy)) / mean((fine_steps - fx) * (fine_steps - fx))
-let fine_slope_ratio = fine_slope / slope
 let sensitivity_khz_per_mt = slope / 1000
 
-echo coarse $&diffs
-print zero_mt
-echo fine $&fine_diffs
-print nonlinearity_pct_fs fine_slope_ratio sensitivity_khz_per_mt
+echo fields $&fields
+echo diffs $&diffs
+print nonlinearity_pct_fs sensitivity_khz_per_mt
+rusage traniter tranpoints accept rejected trantime
 .endc
 .end

@@ -3,13 +3,20 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-UPPER_LEVELS = ["src/ring.spice", "src/ring_pair.spice", "src/brovik.spice"]
+UPPER_LEVELS = ["src/brovik.spice"]
 FULL_SCALE_MT = 120.0
 CODES_BELOW_ZERO = 128
 CODES_ABOVE_ZERO = 127
+# step cap of the second try of a transient that stopped with 'timestep too small'
+CAP = "5n"
+# a 1 mT step at the final code must move f_a - f_b by this share of the sensitivity
+LOCK_FRACTION = 0.8
+# two locked rings timed over their own edges in one window read a few tenths of a hertz apart
+LOCKED_HZ = 1.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -33,8 +40,8 @@ def deck(title, header_path, netlist_path, control):
     parts += [f'.include "{ROOT / "benches/lib/fixture.inc"}"',
               ".csparam dvdd_level={dvdd}", ".csparam avdd_level={vdd}", ".csparam t_enable={t_en}",
               ".control", "save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)",
-              "let tref = 1/32768", "let vth = 0.5 * dvdd_level", "let min_periods = 100",
-              "let settle_limit = 16", "let measure_cycles = 0", *control, ".endc", ".end", ""]
+              f".include {ROOT / 'benches/lib/window.inc'}", "let step_settle = 20u", *control,
+              "rusage traniter tranpoints accept rejected trantime", ".endc", ".end", ""]
     return "\n".join(parts)
 
 
@@ -53,26 +60,67 @@ def drift_control(code):
     return [f"let u = {code}", f".include {ROOT / 'benches/lib/code.inc'}", *transient("2m", ["drift.inc"])]
 
 
-def run(path, log):
+def capped(text):
+    """The deck with its transient's step capped at CAP."""
+    text, found = re.subn(r"(?m)^tran 10n (\S+)$", rf"tran 10n \1 0 {CAP}", text)
+    if found != 1:
+        raise MeasureError(f"the deck holds {found} 'tran 10n STOP' lines, not one")
+    return text
+
+
+def ngspice(path, log):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, env=os.environ | {"OMP_NUM_THREADS": "1"})
     log.write_text(done.stdout)
     errors = [line for line in done.stdout.split("\n")
               if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {path.name}: {(errors or ['exit code %d' % done.returncode])[0]}; see {log}")
-    return done.stdout
+    if done.returncode != 0 and not errors:
+        errors = [f"exit code {done.returncode}"]
+    return done.stdout, errors
+
+
+def run(path, log):
+    """ngspice on the deck; a run that stops with 'timestep too small' is run once more from the start
+    with the step capped, and that run must finish clean."""
+    text, errors = ngspice(path, log)
+    stopped = [line.strip() for line in errors if "Timestep too small" in line]
+    if stopped:
+        # the sign-off reads anything on stderr as a failed run, so the second try is recorded in its deck
+        first = path.read_text()
+        path = path.with_name(path.stem + "_capped.sp")
+        log = log.with_name(log.stem + "_capped.log")
+        title, rest = first.split("\n", 1)
+        path.write_text(f"{title}\n* second try with a {CAP} step cap, the first stopped: {stopped[0]}\n{capped(rest)}")
+        text, errors = ngspice(path, log)
+    if errors:
+        raise MeasureError(f"ngspice failed on {path.name}: {errors[0]}; see {log}")
+    return text
 
 
 def parse_search(text):
-    """(trials as (offset-binary code, hertz), (final code, untrimmed hertz, trimmed hertz, hertz at +120 mT))."""
+    """(trials as (offset-binary code, hertz), (final code, untrimmed hertz, trimmed hertz, hertz at +120 mT),
+    hertz at +1 mT and the final code)."""
     trials = [(int(round(float(code))), float(diff))
               for code, diff in re.findall(rf"(?m)^trial ({NUMBER}) ({NUMBER})\s*$", text)]
     results = re.findall(rf"(?m)^result ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)
-    if len(results) != 1 or len(trials) < 8:
-        raise MeasureError(f"the search printed {len(results)} results and {len(trials)} trials")
+    follows = re.findall(rf"(?m)^follow ({NUMBER})\s*$", text)
+    if len(results) != 1 or len(trials) < 8 or len(follows) != 1:
+        raise MeasureError(f"the search printed {len(results)} results, {len(trials)} trials and {len(follows)} follows")
     code, untrimmed, trimmed, full = map(float, results[0])
-    return trials, (int(round(code)), untrimmed, trimmed, full)
+    return trials, (int(round(code)), untrimmed, trimmed, full), float(follows[0])
+
+
+def check_unlocked(trials, result, follow_hz):
+    """A pair held together reads zero, or does not follow a 1 mT field step at its final code."""
+    locked = [code - 128 for code, diff in trials if abs(diff) < LOCKED_HZ]
+    if locked:
+        raise MeasureError(f"f_a - f_b read within {LOCKED_HZ:g} Hz of zero at code {locked[0]}, so the rings were locked")
+    _, _, trimmed_hz, full_hz = result
+    moved = follow_hz - trimmed_hz
+    expected = sensitivity(trimmed_hz, full_hz)
+    if not moved >= LOCK_FRACTION * expected:
+        raise MeasureError(f"a 1 mT step moved f_a - f_b by {moved:g} Hz against {expected:g} Hz/mT, "
+                           "so the rings were pulled together at the final code")
 
 
 def parse_drift(text):
@@ -135,13 +183,18 @@ def main():
 
     search_deck = folder / "trim_search.sp"
     search_deck.write_text(deck("brovik trim search", headers["27"], netlist, search_control()))
-    trials, result = parse_search(run(search_deck, folder / "trim_search.log"))
+    trials, result, follow_hz = parse_search(run(search_deck, folder / "trim_search.log"))
+    check_unlocked(trials, result, follow_hz)
 
-    drifts = []
+    # the two temperatures are independent transients, so they run side by side
+    paths = []
     for name in ("cold", "hot"):
         path = folder / f"trim_{name}.sp"
         path.write_text(deck(f"brovik trim code at {runs[name]:g} C", headers[name], netlist, drift_control(result[0])))
-        drifts.append(parse_drift(run(path, folder / f"trim_{name}.log")))
+        paths.append(path)
+    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
+        texts = list(pool.map(lambda path: run(path, path.with_suffix(".log")), paths))
+    drifts = [parse_drift(text) for text in texts]
 
     for name, value in figures(trials, result, drifts).items():
         if not math.isfinite(value):

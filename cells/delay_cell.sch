@@ -67,4 +67,4 @@ C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CYB model=cap_cmim w=4.6u l=4.6u m=
 C {lab_pin.sym} 400 570 0 0 {name=l42 lab=yb}
 C {lab_pin.sym} 400 630 0 0 {name=l43 lab=vss}
 T {equal load on the other output} 460 540 0 0 0.2 0.2 {}
-T {current-steered C2MOS stage: the input steers the controlled source, the nmos latch trips at V_TN} -600 -500 0 0 0.3 0.3 {}
+T {current-steered differential stage, not the C2MOS stage of the specification: the input steers the controlled source into one output, diode and latch nmos loads} -600 -500 0 0 0.3 0.3 {}

@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and worked concrete cases through it. A second reading of the plan added three cases (S1 to S3). The change of the delay cell from the rail-to-rail C2MOS form to a current-steered form (see the design notes) was reviewed in the same way (D1 to D4), with short schematic runs of one ring and of a ring pair at tt, slow and fast. Each finding is kept here with its fix, or the reason for none, and the test or run that covers it.
+Each finding below comes from a reading with concrete cases worked through it: the plan before design work (R1 to R10), a second reading of the plan (S1 to S3), the change of the delay cell from the rail-to-rail C2MOS form to a current-steered form, with short schematic runs of one ring and of a ring pair at tt, slow and fast (D1 to D4), and the first landing, with short block runs (L1 to L6). The design review of the architecture holds the full cases of R1 to R10 and L1 to L6. Each finding is kept here with its fix, or the reason for none, and the test or run that covers it.
+
+Plan and delay cell
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -95,5 +98,88 @@ The plan was reviewed before design work by readers who had no part in it and wo
    * - D4
      - The shifter threshold is 0.52 to 0.61 V over the corners, not 0.45 V, and at fast (ring high level 0.775 V) each ring shifter draws 1.9 uA from dvdd through its PMOS.
      - minor
-     - The comment was corrected. The dvdd current is stated in the design notes and is outside the 3.3 V row.
-     - shifter netlist, design notes
+     - The comment was corrected. The dvdd current is outside the 3.3 V row and is not stated yet (L6).
+     - shifter netlist
+
+First landing
+-------------
+
+The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/run``, and from the studies that the design notes name. Up to the run of fac9045 every converter figure is from the schematic, and from the run of a224a3c on the converter benches simulate the extracted ring_pair. Figures that only the design review of the architecture holds (its short block runs) are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 34 30
+
+   * - Run
+     - Wall time
+     - Outcome
+     - Netlist
+   * - sign-off run of 2026-12-22
+     - 6,022 s on 8 cores
+     - 6 of 15 trim samples gave no value
+     - schematic, r = 2, no wire estimate
+   * - sign-off run of 95c32ba (2026-12-23)
+     - 5,856 s on 8 cores
+     - 628 CPU-minutes, 9 of 15 trim samples finished
+     - schematic, r = 2, no wire estimate
+   * - sign-off run of 30a92c8
+     - 7,057 s on 8 cores, with other simulations running
+     - about 720 CPU-minutes, SIGNOFF FAIL for brovik
+     - schematic, r = 3, 20 fF wire estimates
+   * - sign-off run of fac9045
+     - 8,247 s on 8 cores
+     - 778 CPU-minutes counted, SIGNOFF FAIL for brovik (11 of 22 rows), SIGNOFF PASS for ring_pair
+     - converter on the schematic with r = 3 and 20 fF wire estimates, ring_pair extracted
+   * - sign-off run of a224a3c (2026-12-24)
+     - 8,057 s on 8 cores, over the CI limit of 7,200 s
+     - 791 CPU-minutes counted, SIGNOFF OPEN for brovik (15 of 22 rows, the seven open ones pending), SIGNOFF PASS for ring_pair
+     - converter with the extracted ring_pair, r = 3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 32 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1, serious (sensitivity row)
+     - The landed ring nodes carried no wire estimate. The sign-off run of 95c32ba (schematic) gave 1.241, 1.259 and 1.201 kHz/mT at tt, slow and fast, and the wiring of a drawn core, which routes every ring node to its MIM load, takes the fast corner under the row. The figures per femtofarad are in the design review of the architecture, section L1.
+     - The ring netlist carries a 20 fF wire estimate on each of its six nodes and on its control node, and the divider's R2 went from 2 to 4 MOhm, so r = 3 (commit 30a92c8). The linear current law of a C2MOS stage was not taken up (L4).
+     - Convert bench at every corner in the sign-off run of fac9045 (schematic, 20 fF wire estimates): sensitivity at least 1.507 kHz/mT, at fast. Convert at the corner crossings (``signoff sim`` on 30a92c8, schematic): 1.503 to 1.606 kHz/mT. Convert bench in the sign-off run of a224a3c (extracted pair): 1.585, 1.599 and 1.538 kHz/mT at tt, slow and fast.
+   * - L2, serious (offset and pulling rows)
+     - The plan's floorplan put ring A stages beside ring B stages, with the MIM loads of both rings in one array. A small capacitance between an A node and a B node locks the pair near zero field, and a locked sample reads 0 Hz whatever its offset. The coupling figures are in the design review of the architecture, section L2.
+     - ring_pair is drawn by a Magic script from the kit's device generators (commit 2753c76). Each ring is its own row, ring B is ring A turned by 180 degrees, vss shields run between the A and B routes and capacitors, and the stage sources of both rings are interleaved in one control array with dummies at the ends. The coupling bench reads the largest A-to-B capacitance from the extraction against the ring_coupling row (at most 0.05 fF).
+     - ring_pair in the sign-off run of fac9045 (extracted): coupling 0 fF, SIGNOFF PASS. Pulling row in the same run (schematic): 0.995 at tt. The 0.873 of the sign-off run of 30a92c8 came from the sweep's settling after a 121 mT jump, not from pulling (the design notes, section Solver or circuit near zero field (L3)), and the sweep now waits two reference cycles after a step of 30 mT or more. Pulling row in the sign-off run of a224a3c (extracted pair): 0.992 at tt.
+   * - L3, serious (offset row)
+     - In the sign-off run of 2026-12-22 (schematic), tt sample 5 read -630 Hz at code -4, -25 Hz at code -3 and exactly 0 Hz at code -2, where a step of about 520 Hz a code predicts about +495 Hz. The rings were locked over at least 0.4 mT, and the reported trimmed offset says nothing about the true one.
+     - The trim bench fails a sample whose difference reads exactly 0 Hz at any code, or whose difference at the final code moves by less than half of the sensitivity for a 1 mT field step (commit ab6d637). Two stand-in tests cover both cases. Two uncoupled rings at tt (``signoff sim`` runs of 2026-12-23 evening, schematic, 700 us) held 491 Hz apart when run alone and 461 to 528 Hz apart in one transient at the sign-off settings, against 498 to 500 Hz at reltol 1e-5 with a 2.5 ns cap, so the solver does not hold them together. In the same study the whole converter at tt followed ±0.5 and ±1 mT with a slope of 1.00 of the sensitivity, so the circuit does not either.
+     - Trim bench in the sign-off run of fac9045 (schematic): 14 of 15 samples finished their search with the lock check in place, with an offset after trim of -0.20 to +0.19 mT. The trim rows failed there on the second try printed on stderr and on a window that counted one edge too many, both mended in commit c629329 and not yet through a CI run. The design notes name no cause for the exact zero of the run of 2026-12-22.
+   * - L4, serious (technique)
+     - The landed delay_cell is a current-steered differential stage (one controlled source steered into either output, diode and latch NMOS loads) with no clocked devices, and its schematic called it C2MOS. Its high level is about 0.85 V at tt, 0.92 V at slow and 0.76 V at fast (prototype run, schematic).
+     - Three C2MOS stages after the reference paper's delay element (Section II) were run as a ring pair alone (schematic, gear, reltol 1e-4, ``tran 10n``) against 669 Newton iterations and 154 ms of CPU a ring period at tt for the current-steered stage. A1 took 4,854 iterations and 1,780 ms, A2 stopped with 'timestep too small' within 1 us of reset, and A3 took 3,299 iterations and 1,336 ms. At 8.7 to 11.5 times the CPU a period no trim sample fits in 20 CPU-minutes, so the current-steered stage stays and its schematic names it as such (commit 30a92c8).
+     - Open. ring_c2mos stands in the pending list with the three attempts (the design notes, section Rings).
+   * - L5, serious (CI time)
+     - The sign-off run of 95c32ba (schematic) took 5,856 s on 8 cores against an aim of 30 minutes, and 628 CPU-minutes, of which the trim bench took 517. A sign-off run of the landed project on a machine with a few other jobs lost the sweep (60-minute time-out), the start-up (30) and 14 of 15 trim samples (90).
+     - The bench reference is a 1 uA source on avdd with 1 GOhm and 2 pF in place of the PMOS mirror. Windows run whole reference cycles until both rings have 100 periods, and no cycle is spent only to size one. Every deck prints its ``rusage``. These three came with commit ab6d637. A trim transient that stops with 'timestep too small' is run once more with a 5 ns cap (commit fa2db74). Time-outs are at least three times the wall time in the sign-off run of 95c32ba: convert 40, sweep 120, start-up 50 and trim 240 minutes, since a trim sample may run its search twice.
+     - Open. The sign-off run of a224a3c (extracted pair) counted 791 CPU-minutes against 400, 42.9 to 49.3 CPU-minutes a tt trim sample against 20, and 8,057 s of wall time, over the CI limit of 7,200 s, because five fast-corner transients stopped at ibias_pad and were run a second time late in the run (the design notes, section Wall time of the sign-off run of a224a3c). Stiffer CMFB precharges saved about two settling cycles a transient and reltol 1e-3 stopped at ibias in every trim deck tried, so neither was taken. With the extracted pair the sign-off settings read the zero-field difference within 0.001 mT of the reltol 1e-5 run with a 2.5 ns cap (the design notes, section Solver settings against the reference).
+   * - L6, start-up window
+     - Windows were sized at zero field, where ring B at slow is faster than at +120 mT. In the sign-off run of 2026-12-22 (schematic) the trim drift window of slow sample 1 at -40 C gave only 99 periods of ring B at +120 mT.
+     - The start-up bench sizes its sliding windows from the slower ring in its last cycle at +120 mT and runs 24 cycles instead of 30. The drift windows run whole reference cycles until the slower ring has its periods (commit ab6d637).
+     - Start-up bench at slow in the sign-off run of fac9045 (schematic, 20 fF wire estimates): 335.7 us. The bench fails a last window with fewer than 100 periods of either ring.
+   * - L6, resolution
+     - The noise bench left out the rings' control sources. The sign-off run of 95c32ba (schematic) gave 55.1, 53.6 and 55.3 uT in 10 Hz at tt, slow and fast from the amplifier alone.
+     - The noise bench adds the ring control sources, gate-referred from .noise of one stage's source (commit 30a92c8). A noise run at tt after the change gave 55.1 uT from the amplifier and 19.8 uT from the rings, 58.6 uT in all (estimate, schematic).
+     - Noise bench in the sign-off run of fac9045 (schematic): 59.5 uT, an estimate. The stretch row (below 20 uT) is not met.
+   * - L6, shifter wiring
+     - The out node of each ring drives its shifter through wiring outside the matched core, where a difference in load between the rings becomes offset.
+     - Both ring shifters are drawn inside ring_pair, each at the end of its ring's row on a dvdd well of its own, and every converter bench simulates the extracted pair (commit dd7ec05).
+     - ring_pair in the sign-off run of a224a3c (extracted): DRC 0, LVS match with the shifters, pair square-law residue at most 0.134 %FS, coupling 0 fF, SIGNOFF PASS.
+   * - L6, ibias while en is low
+     - While en is low the bias shunts ibias to vss, so the integrator's 1 uA keeps flowing unless the integrator gates it.
+     - To be stated in the datasheet.
+     - Open. The datasheet stands in the pending list.
+   * - L6, shifter dvdd current
+     - The ring high level (about 0.76 V at fast against a dvdd of 1.32 V, prototype run, schematic) leaves each ring shifter's PMOS partly on, so the shifter draws current from dvdd, and neither the design notes nor the overview "Brovik" state it.
+     - To be stated in the datasheet, outside the 3.3 V rail row.
+     - Open. The datasheet stands in the pending list.

@@ -10,12 +10,12 @@ xstage3 n2 n2b n3 n3b vctrl avdd vss delay_cell
 xreset out hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 
 * wire load estimate
-cwire_n1 out vss 3f
-cwire_n1b n1b vss 3f
-cwire_n2 n2 vss 3f
-cwire_n2b n2b vss 3f
-cwire_n3 n3 vss 3f
-cwire_n3b n3b vss 3f
+cwire_n1 out vss 20f
+cwire_n1b n1b vss 20f
+cwire_n2 n2 vss 20f
+cwire_n2b n2b vss 20f
+cwire_n3 n3 vss 20f
+cwire_n3b n3b vss 20f
 cwire_ctrl vctrl vss 20f
 
 .ends

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import re
 import shutil
@@ -35,8 +37,6 @@ class Rig:
         shutil.copytree(ROOT / "benches", self.folder / "benches")
         (self.folder / "src").mkdir()
         shutil.copy(CASES / "fake_brovik.spice", self.folder / "src/brovik.spice")
-        for name in ("ring", "ring_pair"):
-            (self.folder / f"src/{name}.spice").write_text("* not used by the stand-in\n")
         self.header = self.folder / "header.spice"
         self.header.write_text((CASES / "fake_header.spice").read_text() + "".join(line + "\n" for line in header_lines))
 
@@ -102,8 +102,20 @@ class ConvertBench(unittest.TestCase):
         self.assertNotIn("sensitivity_khz_per_mt =", text)
 
 
+class SupplyBench(unittest.TestCase):
+    def test_runs_on_the_shared_window(self):
+        # the deck must define every setting that the shared settling and window files read
+        rig = Rig()
+        try:
+            found = rig.values("supply")
+        finally:
+            rig.close()
+        self.assertIn("iavdd_ua", found)
+        self.assertAlmostEqual(found["fa"] - found["fb"], difference(0), delta=2.0)
+
+
 class SweepBench(unittest.TestCase):
-    def test_nonlinearity_and_fine_slope(self):
+    def test_nonlinearity(self):
         rig = Rig()
         try:
             found = rig.values("sweep")
@@ -114,25 +126,49 @@ class SweepBench(unittest.TestCase):
         slope, offset = line_fit(fields, diffs)
         worst = max(abs(d - offset - slope * f) for f, d in zip(fields, diffs))
         self.assertAlmostEqual(found["nonlinearity_pct_fs"], 100 * worst / (120 * slope), delta=0.01)
-        zero = -offset / slope
+        self.assertAlmostEqual(found["sensitivity_khz_per_mt"], slope / 1000, delta=0.002)
+
+
+class FineBench(unittest.TestCase):
+    def test_fine_slope(self):
+        rig = Rig()
+        try:
+            found = rig.values("fine")
+        finally:
+            rig.close()
+        slope = (difference(120) - difference(0)) / 120
+        zero = -difference(0) / slope
+        self.assertAlmostEqual(found["zero_mt"], zero, delta=0.01)
         steps = [-1, -0.5, 0.5, 1]
         fine, _ = line_fit(steps, [difference(zero + step) for step in steps])
         self.assertAlmostEqual(found["fine_slope_ratio"], fine / slope, delta=0.005)
 
+    def test_pulled_pair_reads_a_low_slope(self):
+        rig = Rig([".param fake_pull_hz=2500 fake_pull=0.3"])
+        try:
+            found = rig.values("fine")
+        finally:
+            rig.close()
+        self.assertLess(found["fine_slope_ratio"], 0.9)
+
+
+def run_trim(header_lines):
+    rig = Rig(header_lines)
+    try:
+        shutil.copy(ROOT / "benches/trim.py", rig.folder / "benches/trim.py")
+        netlist = rig.folder / "cells.spice"
+        netlist.write_text("* no cells\n")
+        environment = os.environ | {"SIGNOFF_DIR": str(rig.folder), "SIGNOFF_HEADER": str(rig.header),
+                                    "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_TEMP": "27"}
+        return subprocess.run([sys.executable, str(rig.folder / "benches/trim.py")], env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    finally:
+        rig.close()
+
 
 class TrimSearch(unittest.TestCase):
     def test_search_and_drift(self):
-        rig = Rig([".param fake_square=0"])
-        try:
-            shutil.copy(ROOT / "benches/trim.py", rig.folder / "benches/trim.py")
-            netlist = rig.folder / "cells.spice"
-            netlist.write_text("* no cells\n")
-            environment = os.environ | {"SIGNOFF_DIR": str(rig.folder), "SIGNOFF_HEADER": str(rig.header),
-                                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_TEMP": "27"}
-            done = subprocess.run([sys.executable, str(rig.folder / "benches/trim.py")], env=environment,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        finally:
-            rig.close()
+        done = run_trim([".param fake_square=0"])
         self.assertEqual(done.returncode, 0, done.stdout)
         found = {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
         # codes -14 and -15 leave +0.3 and -0.2 mT, so the comparison keeps -15
@@ -142,6 +178,79 @@ class TrimSearch(unittest.TestCase):
         self.assertAlmostEqual(found["lsb_mt"], 0.5, delta=0.005)
         self.assertAlmostEqual(found["untrimmed_of_range"], OFFSET_MT / 64, delta=0.001)
         self.assertAlmostEqual(found["drift_mt"], 67 * TEMPCO, delta=0.01)
+
+    def test_locked_pair_fails(self):
+        # within 1.2 kHz ring b runs exactly as ring a
+        done = run_trim([".param fake_square=0 fake_lock_hz=1200"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("within 1 Hz of zero", done.stdout)
+
+    def test_pulled_pair_fails(self):
+        # within 2.5 kHz the difference is pulled to 0.3 of its value, so 1 mT moves it by 480 Hz of 1600
+        done = run_trim([".param fake_square=0 fake_pull_hz=2500 fake_pull=0.7"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("pulled together", done.stdout)
+
+    def test_partly_pulled_pair_fails(self):
+        # pulled to 0.65 of its value, so 1 mT moves it by 1,040 Hz of 1,600, under 0.8 of the sensitivity
+        done = run_trim([".param fake_square=0 fake_pull_hz=2500 fake_pull=0.35"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("pulled together", done.stdout)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stand-in for ngspice: a deck marked 'fails always' or 'other error' fails, else one with a 5 ns cap finishes and any other stops
+if grep -q "^\\* fails always" "$2"; then echo "doAnalyses: TRAN:  Timestep too small; time = 1e-4"; exit 1; fi
+if grep -q "^tran 10n 4m 0 5n$" "$2"; then echo "result from the capped run"; exit 0; fi
+if grep -q "^\\* other error" "$2"; then echo "Error: no such vector"; exit 1; fi
+echo "doAnalyses: TRAN:  Timestep too small; time = 2.3e-4, timestep = 1.25e-20: trouble with node ibias"
+echo "Error: fewer than 100 ring periods in 12 reference cycles"
+exit 0
+"""
+
+
+class TrimRetry(unittest.TestCase):
+    """A transient that stops with 'timestep too small' runs once more with a 5 ns cap, and only once."""
+
+    def run_fake(self, first_line):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            fake = folder / "bin" / "ngspice"
+            fake.parent.mkdir()
+            fake.write_text(FAKE_NGSPICE)
+            fake.chmod(0o755)
+            deck = folder / "trim_search.sp"
+            deck.write_text(f"{first_line}\n.control\ntran 10n 4m\n.endc\n.end\n")
+            path = os.environ["PATH"]
+            os.environ["PATH"] = f"{fake.parent}:{path}"
+            errors = io.StringIO()
+            try:
+                with contextlib.redirect_stderr(errors):
+                    text = trim.run(deck, folder / "trim_search.log")
+            finally:
+                os.environ["PATH"] = path
+                self.assertEqual(errors.getvalue(), "")
+            return text, (folder / "trim_search_capped.sp").read_text()
+
+    def test_capped_run_is_used(self):
+        text, capped = self.run_fake("* stops once")
+        self.assertIn("result from the capped run", text)
+        self.assertIn("tran 10n 4m 0 5n", capped)
+        self.assertEqual(capped.split("\n")[1][:38], "* second try with a 5n step cap, the f")
+
+    def test_second_stop_fails(self):
+        with self.assertRaises(trim.MeasureError) as caught:
+            self.run_fake("* fails always")
+        self.assertIn("trim_search_capped.sp", str(caught.exception))
+
+    def test_other_error_is_not_retried(self):
+        with self.assertRaises(trim.MeasureError) as caught:
+            self.run_fake("* other error")
+        self.assertIn("no such vector", str(caught.exception))
+
+    def test_deck_needs_one_transient(self):
+        with self.assertRaises(trim.MeasureError):
+            trim.capped("tran 10n 4m\ntran 10n 2m\n")
 
 
 class TrimFigures(unittest.TestCase):

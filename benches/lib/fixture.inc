@@ -5,10 +5,7 @@
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-* bias reference from a pmos mirror on avdd, so the pin sees a real source with compliance
-iref_bench ref_bench 0 1u
-xref_bench ref_bench ref_bench avdd avdd sg13_hv_pmos w=4u l=8u ng=1 m=1
-xout_bench ibias ref_bench avdd avdd sg13_hv_pmos w=4u l=8u ng=1 m=1
+.include reference.inc
 
 vclk clk_src 0 pulse(0 {vdd} 2u 5n 5n {0.5*tref-5n} {tref})
 rclk clk_src clk32k 1k

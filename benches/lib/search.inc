@@ -74,9 +74,14 @@ if (u_high < 256) & (abs(d_high) < abs(d_low))
   let trimmed_hz = d_high
 end
 
-* sensitivity at the final code, for hertz to millitesla
+* a 1 mT step at the final code, which a locked pair does not follow
 let u = u_final
 .include code.inc
+alter v.xdut.xmag.vfield dc = 1
+.include measure.inc
+let follow_hz = fa - fb
+
+* sensitivity at the final code, for hertz to millitesla
 alter v.xdut.xmag.vfield dc = 120
 .include measure.inc
 let full_hz = fa - fb
@@ -89,3 +94,4 @@ while k < tried
   let k = k + 1
 end
 echo result $&u_final $&untrimmed_hz $&trimmed_hz $&full_hz
+echo follow $&follow_hz

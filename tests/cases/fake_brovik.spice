@@ -15,7 +15,11 @@ bcode code vss v = (v(trim0) > 0.5*v(avdd) ? 1 : 0) + 2*(v(trim1) > 0.5*v(avdd) 
 + + 64*(v(trim6) > 0.5*v(avdd) ? 1 : 0) - 128*(v(trim7) > 0.5*v(avdd) ? 1 : 0)
 bfield equivalent vss v = v(fld) + fake_offset_mt + fake_tempco * (temper - 27)
 bpa vss pa i = 1e6 + fake_tuning * v(equivalent) + 0.5 * fake_lsb_hz * v(code) + fake_square * v(fld) * v(fld)
-bpb vss pb i = (1e6 - fake_tuning * v(equivalent) - 0.5 * fake_lsb_hz * v(code) + 0.9 * fake_square * v(fld) * v(fld)) * (1 - fake_stop_b)
+* ring b copies ring a's expression inside the lock range, and is drawn a fraction toward it inside the pull range
+bdiff pair vss v = 2 * fake_tuning * v(equivalent) + fake_lsb_hz * v(code) + 0.1 * fake_square * v(fld) * v(fld)
+bpb vss pb i = (abs(v(pair)) < fake_lock_hz ? 1e6 + fake_tuning * v(equivalent) + 0.5 * fake_lsb_hz * v(code) + fake_square * v(fld) * v(fld)
++ : 1e6 - fake_tuning * v(equivalent) - 0.5 * fake_lsb_hz * v(code) + 0.9 * fake_square * v(fld) * v(fld)
++ + (abs(v(pair)) < fake_pull_hz ? fake_pull * v(pair) : 0)) * (1 - fake_stop_b)
 cpa pa vss 1
 cpb pb vss 1
 bra ring_a vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pa))))
@@ -27,8 +31,4 @@ ben en_n vss v = v(dvdd) * (fake_en_invert + (1 - 2 * fake_en_invert) * v(en) / 
 .subckt sg13g2_inv_1 Y A VDD VSS
 cin A VSS 2f
 rout Y VSS 1meg
-.ends
-
-.subckt sg13_hv_pmos d g s b
-rchannel d s 100k
 .ends

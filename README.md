@@ -1,13 +1,13 @@
 # Brovik
 
-Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a battery metering chip. A folded-cascode magneto-operational amplifier (MOP), whose NMOS sinks are the two halves of a split-drain MAGFET, turns the field perpendicular to the die into a differential control voltage. Its outputs drive the controlled sources of two matched three-stage current-starved rings in opposite directions, so the difference f_a - f_b is linear in field while the square-law term of each ring cancels. Shifters hand both rings and the 32.768 kHz reference to a counter on the 1.2 V rail. The technique follows Chen, Kuo and Liu, "CMOS Magnetic Field to Frequency Converter", IEEE Sensors Journal, 2003, Section II.
+Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a battery metering chip. A folded-cascode magneto-operational amplifier (MOP), whose NMOS sinks are the two halves of a split-drain MAGFET, turns the field perpendicular to the die into a differential control voltage. Its outputs drive the controlled sources of two matched three-stage current-starved rings in opposite directions (today a current-steered differential stage; the specification's C2MOS stage is pending, see the design notes), so the difference f_a - f_b is linear in field while the square-law term of each ring cancels. Shifters hand both rings and the 32.768 kHz reference to a counter on the 1.2 V rail, and the two ring shifters are drawn inside the ring-pair core. The technique follows Chen, Kuo and Liu, "CMOS Magnetic Field to Frequency Converter", IEEE Sensors Journal, 2003, Section II.
 
 ```
             field                        clk32k ──► clkgen ──► phi1/phi2, hold
               │                                                  │
   ibias ─► bias ─► magfet (sinks) ─► mop ─► outp ─┬─► ring A ─► shifter ─► ring_a
                     trim[7:0] ─► trim_dac ─► │    ├─► ring B ─► shifter ─► ring_b
-                                  null pair ─┘ ◄──┴── divider (r = 2)
+                                  null pair ─┘ ◄──┴── divider (r = 3)
                                                ◄──── cmfb (switched capacitor)
   clk32k ──────────────────────────────────────────────────► shifter ─► clk_ref
   en ──────────────────────────────────────────────────────► shifter ─► en_n
@@ -31,27 +31,38 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Results
 
-Every figure below is from the schematic, with no extracted layout, from the sign-off run of 2026-12-23 (`.ci/run` on a clean clone of commit 95c32ba, gear, reltol 1e-4, `tran 10n`). The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
+The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
+
+### Drawn core
+
+ring_pair holds both rings with their controlled sources, MIM loads, reset devices and the two ring shifters, drawn by `layout/ring_pair.tcl` from the kit's device generators. Each shifter sits on its own dvdd well at the end of its ring's row, so the core has two dvdd pieces that the level above must join. `signoff run signoff/ring_pair.toml` in the clean-clone `.ci/run` of a224a3c (2026-12-24, extracted) gave:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DRC errors | 0 | 0 | | |
+| LVS | match | match | | |
+| Pair square-law residue over the control swing of ±120 mT | at most 1 %FS | 0.054 | 0.035 | 0.134 |
+| Largest A-to-B coupling | at most 0.05 fF | 0 | | |
+| Area | | 4,824.1 um2 | | |
+
+### Converter
+
+Figures from the clean-clone `.ci/run` of a224a3c (2026-12-24), with the ring pair extracted. It ended SIGNOFF OPEN for brovik, where only the pending model, counter and flow rows are open, and SIGNOFF PASS for ring_pair.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Sensitivity | at least 1 kHz/mT | 1.241 | 1.259 | 1.201 | convert |
-| Square-law residue | at most 1 %FS | 0.035 | 0.093 | 0.055 | convert |
-| Nonlinearity, whole converter swept over ±120 mT | at most 1 %FS | 0.200 | | | sweep |
-| Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 0.988 | | | sweep |
-| 3.3 V rail current | below 35 uA | 19.05 | | | supply |
-| Amplifier phase margin | at least 55 deg | 87.4 | 81.2 | 94.7 | loop |
-| Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 305 | | startup |
+| Sensitivity | at least 1 kHz/mT | 1.585 | 1.599 | 1.538 | convert |
+| Square-law residue | at most 1 %FS | 0.029 | 0.021 | 0.060 | convert |
+| Nonlinearity, whole converter swept over ±120 mT | at most 1 %FS | 0.197 | | | sweep |
+| Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 0.992 | | | sweep |
+| 3.3 V rail current | below 35 uA | 18.07 | | | supply |
+| Amplifier phase margin | at least 55 deg | 89.8 | 84.1 | 96.4 | loop |
+| Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 335.7 | | startup |
 | Shifted enable en_n high while en is low and low once the rings run (flag) | 1 | 1 | 1 | 1 | convert |
-| Trim ladder largest step, 5 samples | at most 2 LSB | 1.29 | 1.30 | 1.25 | dac |
-| Trim ladder smallest step, 5 samples | at least 0 LSB | 0.33 | 0.36 | 0.25 | dac |
-| Resolution in 10 Hz (stretch, an estimate from .noise) | below 20 uT | 55.1 | 53.6 | 55.3 | noise |
 
-The amplifier loop bench also gives a loop gain of 11.3 dB at 5.5 kHz, a crossover of 24 kHz and a divider pole of 142 kHz at tt (98 kHz at slow, 210 kHz at fast), and a transimpedance of 409 kOhm. The resolution stretch row is not met: flicker noise of the top current sources gives about half of the output noise.
+The trim bench gave a value for all 15 mismatch samples (5 at each corner): offset after trim -0.17 to +0.18 mT (limit ±1 mT), trim LSB 0.40 to 0.44 mT (at most 1 mT), untrimmed offset -7.8 to +3.0 mT, which is -0.15 to +0.06 of the correction range toward it (limit ±0.77), and drift from -40 to 85 C with the 27 C code of at most 1.67 mT (limit 10 mT). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), and the trim sign and the planted divider fault also passed. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.6 to 59.4 uT against a stretch aim of 20 uT, and is not met.
 
-The trim rows (offset after trim, trim LSB, untrimmed offset against the range, drift from -40 to 85 C) are measured by the trim bench over 5 mismatch samples at each corner. In the same sign-off run 9 of the 15 samples finished: offsets after trim within ±0.1 mT, trim LSB 0.40 to 0.43 mT, untrimmed offsets from -15.8 to +2.1 mT, and drift up to 1.14 mT with the 27 C code. The other 6 give no value (see `signoff/pending` and the design notes), so these rows are open. A sample takes about 45 minutes of CPU at tt.
-
-Not built yet, and listed in `signoff/pending`: the real-number model and its rows (nonlinearity at every corner, agreement with the transistors), the counter and its bench, reset and flow rows, the drawn ring_pair core with its pair row (`signoff/ring_pair.toml` has no layout yet), the datasheet, and the planted faults.
+That run took 8,057 s of wall time on 8 cores, over the CI limit of 7,200 s, and counted 791 CPU-minutes against a budget of 400. The design notes give each bench's CPU and the five fast-corner transients that were run a second time. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the reference-harmonic sweep, the planted model and logic faults, and the datasheet.
 
 ## Use
 
@@ -68,4 +79,4 @@ The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the c
 ## Documents
 
 - `doc/design_notes.md` keeps each design failure with its cause and fix.
-- `doc/design_review.rst` keeps the review findings with their fixes and the runs that cover them.
+- `doc/design_review.rst` keeps the review findings on the plan, the delay cell and the first landing (L1 to L6) with their fixes and the runs that cover them.

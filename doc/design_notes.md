@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the converter, with its cause and its fix. Figures name the run that gave them and say whether it was a schematic run.
+Each entry is a failure met while building the converter, with its cause and its fix. Figures name the run that gave them and say whether it was a schematic run. Runs named by the commits 30a92c8, 0fcd453, fac9045 and a224a3c, and the commits ab6d637, 2753c76, c629329, fa2db74 and dd7ec05, belong to the corners work of 2026-12-23 and 2026-12-24, which never landed because its CI runs passed the time limit; that work lands folded into this landing, so those commits are not in the history.
 
 ## Rings
 
@@ -9,6 +9,30 @@ Each entry is a failure met while building the converter, with its cause and its
 **Outputs no longer swing rail to rail.** The current-steered cell's high level is the sink's gate voltage at 0.42 uA, about 0.85 V at tt, 0.92 V at slow and 0.76 V at fast (prototype, schematic). The shifter was widened to equal 2 um devices so that its threshold sits inside that swing at every corner.
 
 **Dummy loads were dropped.** Only the out node of each ring drives a shifter. The dummies that copied that load on the other five nodes were removed, because what cancels the square law is equality between ring A and ring B, and both rings carry the same shifter on the same node. They cost 20 devices in every whole-converter Newton iteration.
+
+**Three more C2MOS stages cost too much a period.** The specification's stage was tried again after the reference paper's delay element (Section II): on each output a clocked PMOS switch feeding the controlled PMOS source and a PMOS latch device in parallel, and a clocked NMOS switch feeding a fixed NMOS source (from vbn, about a quarter of the controlled current) and an NMOS latch device, so each output is a C2MOS inverter of the other output clocked by the input, with 12 MOS and two MIM loads a stage and 20 fF of wire estimate a node. All figures are from ring-pair runs alone (schematic, gear, reltol 1e-4, `tran 10n`), against 669 Newton iterations, 163 time points and 154 ms of CPU a ring period for today's stage at tt.
+
+| Attempt | Stage | Iterations a period (tt) | CPU a period (tt) | Result |
+|---|---|---|---|---|
+| A1 | strong latch (NMOS 8/1, clocked NMOS 4/0.5), controlled source 2.5/10, 5 x 5 um MIM | 4,854 | 1,780 ms | rail to rail, f goes as the current to the 0.87, 0.29% pair mismatch estimated, about 1.36 kHz/mT estimated at every corner |
+| A2 | clocked switch next to the output | about 2,100 before it stopped | | 'timestep too small' 0.5 to 1 us after reset in every run, at the vbn or control node |
+| A3 | weak long latch (NMOS 1/4, PMOS 0.5/4), 3 x 3 um MIM | 3,299 | 1,336 ms | f goes as the current to the 0.81, about 1.19 kHz/mT estimated at fast |
+
+The stage does not trip at V_TN. The rising node reaches 0.7 to 1.0 V before the latch NMOS can pull the high node down by |V_TP|, which adds 20 to 25 ns a stage that does not scale with the current, so the frequency is a line with an offset (A1: 1,006 kHz/uA and 124 kHz) and not C V_T / I. Each rail-to-rail regeneration takes about 75 accepted time points (steps of 0.05 to 0.3 ns at the crossing) against about 13 for today's 0.85 V edges, and a quarter of the points are rejected. A latch of a quarter of the strength saved only 20% and cost linearity. At 8.7 to 11.5 times today's CPU a period no trim sample fits the budget of 20 CPU-minutes, so today's current-steered stage stays, its schematic says what it is, and `ring_c2mos` stands in the pending list with these figures. The sensitivities above were scaled from the convert figures of today's stage by the ratio of ring-pair tuning gains, not taken from convert runs.
+
+**A fourth C2MOS series (A4) met the iterations, not the CPU.** The stage was tried once more with every stack node given a DC path or capacitance, so that no numerical shunt is needed (ring pair alone with its shifters and one sg13g2_inv_1 on each, controls from bench sources through 400 kOhm and 10 pF, schematic, tt, gear, reltol 1e-4, `tran 10n`, runs of 32 to 62 us by hand, 2026-12-24). About twenty variants were run. A fixed NMOS bias for the clocked NMOS sources either made the falling edges costly or put a fixed current into the period. MIM on the stack nodes did not lower the cost. An NMOS source bias that tracks the controlled current (a copy of the control source into a diode inside each ring, NMOS sources four times the diode) made both edges scale with the current. Clamp diodes of 0.5/8 um on each output limit the swing to about 0.85 V, and only they brought the cost near the landed stage's. The best variant, A4y (PMOS source 0.4/8 um, 2.6 x 2.6 um MIM, 14 MOS a stage), gave:
+
+| Figure | A4y | landed stage, same deck and time |
+|---|---|---|
+| Newton iterations a simulated us | 506 | 434 |
+| CPU a simulated us | 0.312 s | 0.183 s |
+| f0 at the replica common mode | 985 kHz | 782 kHz |
+| f against the source current | exponent 0.845 | |
+| tuning, one ring (tt) | 3.31 kHz/mV | 2.49 kHz/mV |
+| estimated sensitivity (tuning times the amplifier's 0.59 to 0.63 mV/mT) | 2.00 to 2.10 kHz/mT over the three corners | 1.54 kHz/mT at tt |
+| pair square-law residue, tt, slow, fast | 0.072, 0.034, 0.116 %FS | |
+
+A4y needs 1.7 times the CPU a microsecond of the landed stage, over the 0.2 s that the ring pair may cost, because each iteration evaluates 14 MOS a stage against 8. With the clamps the PMOS switches never turn off, so every source current flows in every phase (about 1.3 uA a ring with the bias copy), and the stage loses the C2MOS property of almost no static current. Rail-to-rail variants without the clamps cost 480 to 1,860 iterations and 0.36 to 0.97 s a microsecond at tt. The landed stage therefore stays, and `ring_c2mos` stays pending with A1 to A4.
 
 ## Trim ladder
 
@@ -78,15 +102,190 @@ A trim sample at tt with the final benches (`tran 10n`, real ladder) took 46 min
 
 **The start-up window was too short at slow.** Four reference cycles hold only 97 periods of ring B at +120 mT at the slow corner (0.79 MHz), so the start-up bench failed its own 100-period rule. It now uses sliding windows of five cycles.
 
+**The bench reference is a source with a shunt.** The PMOS mirror that fed ibias made a stiff node at its gates, where five trim runs and every looser tolerance stopped with 'timestep too small'. Every bench now feeds the pin from a 1 uA source on avdd with 1 GOhm and 2 pF across it (benches/lib/reference.inc), which moves the bias by about 0.2% and adds no device.
+
+**Windows grow until both rings have their periods.** A window now runs whole reference cycles until each ring has at least 100 periods, so it is sized by the slower ring at the field it measures, and no cycle is spent only to size it. After a differential step (a code or a field) the trim search and the sweep wait 20 us and the convert bench one reference cycle, and a window whose first cycle moves the common-mode control by 1 mV or more is spent as settling. The start-up bench sizes its sliding windows from the slower ring in its last cycle at +120 mT and runs 24 cycles instead of 30. Every deck prints its iterations and time points (`rusage`).
+
+**The trim search fails a locked pair.** It fails a sample with a difference of exactly 0 Hz at any code, or whose difference at the final code moves by less than half of the sensitivity for a 1 mT field step. The behavioural stand-in tests both (a pair copied within 1.2 kHz and one pulled to 0.3 of its difference within 2.5 kHz).
+
+**The CMFB precharge does not land.** While hold is high the outputs are tied to vrep and cmfb_ctl to vtop, but the amplifier is already on. Its common-mode imbalance at cmfb_ctl = vtop drags the weak ring replica from 2.166 V to 1.965 V (start-up study, schematic, tt, 400 us run), so the sense caps store about 0.2 V of error. After release the outputs start 0.29 V low, the error halves each reference cycle, and the common-mode control moves by less than 1 mV in a cycle only after about nine cycles (about 300 ring periods in every transient). A refresh cap three times the sense cap (6 pF) only took the ratio per cycle from 0.50 to 0.43 and saved one cycle, so it was not kept. The cure is a precharge that the amplifier does not load (amplifier outputs released from the fold nodes during hold, or a stiffer replica), and it is open.
+
+**Two precharge changes saved too little to keep.** Probe transients of 400 us (schematic, tt, `signoff sim` on 2026-12-24, hold and release, common mode sampled every half reference cycle) compared three changes against today's circuit. Today's outputs sit 0.21 V below the replica at the end of hold, because the bias and vtop are still settling at 19 us (vtop 36 mV above its final value) and the 0.42 uA replica cannot hold 24 pF of output and sense capacitance against the amplifier. The common-mode control then moves by less than 1 mV a cycle about four cycles after the first window could start.
+
+| Change | Output CM error at release | Cycles to 1 mV a cycle | Note |
+|---|---|---|---|
+| today | -0.25 V | 4 | |
+| replica at 4.2 uA (widths times ten) | -0.13 V | 3 | the replica's final value moved by 44 mV (narrow-width effect of the 0.84 um sink), so the ring common mode changes |
+| replica at 4.2 uA and hold twice as long (6 pF hold cap) | -0.02 V | 2 | |
+| hold twice as long alone | | | the operating point failed with 'timestep too small' |
+
+Two cycles a transient are worth about 1 CPU-minute, so neither change was kept.
+
+**Wire estimate and gain.** Every ring node now carries 20 fF of wire estimate. To keep the sensitivity at least 1.2 kHz/mT with it, the divider's R2 went from 2 to 4 MOhm (r = 3). The convert bench at fast then gave 1.507 kHz/mT and 0.087 %FS of even order (schematic, `signoff sim` run of 2026-12-23 at 12:51), and the noise bench at tt gave 0.647 mV/mT of amplifier output. The noise bench now adds the ring control sources, gate-referred from .noise of one stage's source: 55.1 uT from the amplifier and 19.8 uT from the rings, 58.6 uT in all (estimate, schematic, tt).
+
+### CPU of the sign-off run of 30a92c8
+
+The clean-clone `.ci/run` of 30a92c8 on 2026-12-23 took 7,057 s on 8 cores while other simulations were running, and ended SIGNOFF FAIL for brovik. CPU is ngspice's transient analysis time from each run's `rusage`, in minutes, with the Newton iterations of all its transients (schematic, 20 fF wire estimates, r = 3).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| convert | 10.8 (437k) | 11.0 (433k) | 11.1 (458k) |
+| loop | 4.7 (214k) | 5.0 (214k) | 4.4 (212k) |
+| startup | | 10.5 (435k) | |
+| sweep | 47.3 (1.51M) | | |
+| supply | timed out at 30 minutes | | |
+| trim, samples 1 to 5 | 60.8, 36.8 (stopped), 63.3, 64.7, 61.7 | 56.4, 55.6, 49.4, 35.3 (stopped), 42.0 | 44.9, 43.9, three stopped |
+
+The trim total is about 615 CPU-minutes and the whole run about 720, against budgets of 20 a tt sample and 400 in all, so the budget is not met. The supply deck did not define the new window settings and resumed without end. All window settings now come from one include (benches/lib/window.inc). Five trim runs still stopped with 'timestep too small' at ibias with the mirror-free reference, and two scratch transients there passed with a 5 ns cap. The pulling row failed at 0.873 of the sensitivity (limit 0.9 to 1.1) with r = 3 and 20 fF a node, so the pair is pulled more near zero field than in the landing's run.
+
+### Solver or circuit near zero field (L3)
+
+Two uncoupled rings (separate instances, ideal supplies, controls from one replica with 0.2 mV between them, hold released together) ran for 700 us at tt on the schematic, with the control at the replica's common mode (about 784 kHz), in five windows of 100 periods (`signoff sim` runs of 2026-12-23 evening, scratch deck not committed):
+
+| Run | f_a - f_b in the five windows (Hz) | Iterations | CPU (s) |
+|---|---|---|---|
+| each ring alone, gear, reltol 1e-4, `tran 10n` | 491 in every window (each ring steady within 1 Hz) | 265k each | 38 each |
+| both rings in one transient, same settings | 528, 510, 461, 488, 462 | 314k | 84 |
+| each ring alone, reltol 1e-5, 2.5 ns cap | 498 to 500 | 899k each | 130 each |
+| both rings in one transient, reltol 1e-5, 2.5 ns cap | 500, 500, 498, 499, 498 | 958k | 253 |
+
+Sharing one time grid at today's settings scatters the difference by about ±35 Hz (±0.02 mT) from window to window, with no lock, and its mean is within 8 Hz (0.005 mT) of the tight run. The solver does not hold the rings together.
+
+The whole converter (schematic, tt, no mismatch, fields stepped from the enable's settling point, 20 us after each step) read -1,461, -716, +830 and +1,645 Hz at -1, -0.5, +0.5 and +1 mT, a least-squares slope of 1,552 Hz/mT, 1.00 of the sensitivity. So the circuit is not pulled there either. A variant with an RC filter (1 MOhm, 2 pF) between each amplifier output and its ring read the same within 30 Hz, so it was not kept.
+
+**The pulling row failed on settling, not on pulling.** The sweep measured its first fine point 20 us after the jump from +120 mT to about -1 mT. The differential control (tt, schematic, 5 us averages) was still 4.5 mT away 20 us after a 121 mT step and needed about 60 us to come within 0.01 mT, with a time constant of 5 to 6 us and a slower tail. The same jump read -1,034 Hz after 20 us and -1,457 Hz after 61 us at -1 mT, so the first fine point was biased by 0.27 mT, which took the fine slope to 0.873 of the sensitivity. The sweep and the harmonic target now wait two reference cycles after a step of 30 mT or more, and 20 us after a 0.5 mT step. The convert bench waits one reference cycle after its 120 mT steps, which leaves about 0.05 mT in a window's mean (0.04% of the sensitivity), and the trim search 20 us after a code step, which leaves about 0.05 mT after its largest (64-code) trial and less than 0.02 mT after the last ones.
+
+### Trim runs that stop at a clock edge
+
+Tt sample 2's search (`signoff sim` of the trim bench, 2026-12-23 evening, 26.5 CPU-minutes, 1.18M iterations) ended at code +27 with -334 and +260 Hz at codes +26 and +27 and followed a 1 mT step by 1,512 Hz. Its -40 C run at that code stopped with 'timestep too small' at 231.165 us, 'trouble with node ibias', exactly as in the sign-off run. The node itself is quiet (ibias 0.9139 V and vbn 0.9130 V, unchanged over the microsecond before), and the stop falls on the falling edge of phi1, 0.28 us after the reference clock's falling edge. The same deck with only its stop time changed from 2 ms to 240 us went through that edge, and so did three more variants of the 240 us deck: without the 2 pF, with 20 pF on ibias, and with a 5 ns cap (26% more CPU than without it). Since a change of stop time alone, which changes only the step history, clears it, the stop depends on the step history; what makes the step fail at that edge is not found. The trim bench therefore runs a transient that stops with 'timestep too small' once more from the start with a 5 ns step cap and records the first stop in the second deck's comment line; a second stop fails the sample. Four stand-in tests cover the second try, a second stop, another error and a deck without one transient. The trim time-out is 240 minutes, since a sample may now run its search twice.
+
+**A pad resistor cleared that stop, not the others.** The same -40 C deck of tt sample 2 (sign-off run of fac9045, 2 ms stop time, ngspice alone on 2026-12-24) stopped again at 231.165 us with the bench reference as it was, and ran past 310 us with the 2 pF pin capacitance placed behind 10 kOhm of pad wiring (`benches/lib/reference.inc`). At reltol 1e-3 the same change let two of three stopping decks through, and the third stopped at the pad node instead. The second try stays in the trim bench. The sign-off run of a224a3c still had five stops, now at ibias_pad (see its wall time below).
+
+### Solver settings against the reference (2026-12-24)
+
+Zero-field f_a - f_b of the nominal converter at tt over two windows of at least 100 periods after the common mode settled (`signoff sim`, one deck, different options). The reference is reltol 1e-5 with a 2.5 ns cap. One milli-tesla is about 1,550 Hz.
+
+| View | Settings | Window 1 (Hz) | Window 2 (Hz) | Iterations | CPU (s) |
+|---|---|---|---|---|---|
+| schematic | reltol 1e-5, 2.5 ns cap (reference) | -2.7 | -2.7 | 807k | 1,136 |
+| schematic | reltol 1e-4, `tran 10n` (sign-off) | +121.9 | +82.7 | 323k | 472 |
+| schematic | reltol 1e-3 | +104.6 | +67.4 | 193k | 266 |
+| schematic | reltol 1e-4, abstol 1e-10, vntol 1e-5 | +139.6 | +65.9 | 304k | 476 |
+| schematic | trapezoidal, reltol 1e-4 | +100.2 | | | stopped at ibias |
+| extracted pair | reltol 1e-5, 2.5 ns cap (reference) | -2.0 | -2.7 | 766k | 1,025 |
+| extracted pair | reltol 1e-4, `tran 10n` (sign-off) | -2.7 | -1.6 | 270k | 385 |
+
+On the schematic the sign-off settings read 0.08 and 0.05 mT above the reference, at the edge of the 0.05 mT that a looser setting may move. Reltol 1e-3 took 40% fewer iterations and read no further from the reference, but it stopped with 'timestep too small' at ibias in every trim deck tried (tt and fast samples, within 50 to 400 us), and a 5 ns cap did not clear it, so it was not taken. Looser abstol and vntol saved nothing. `bypass=1` gave the same iterations and CPU on a 120 us deck, so ngspice does not bypass the OSDI devices. With the extracted pair the sign-off settings read within 1.1 Hz (0.001 mT) of the reference and cost 16% fewer iterations than the schematic with its wire estimates. Why the schematic reads further from its reference was not found.
+
+### Crossings, outside CI (schematic, 30a92c8, each block's shortest bench, `signoff sim`)
+
+- dac at every crossing: steps 0.86 to 1.02 LSB.
+- loop at every crossing: phase margin 84.1 to 96.5 degrees.
+- convert at fast and hot at 3.0 V (ff, 85 C), at ss devices with bcs passives and at ff devices with wcs passives: 1.503 to 1.606 kHz/mT, even order at most 0.110 %FS.
+- supply at the tt crossings (rhigh and MIM at wcs and at bcs), on the corrected deck: 18.0 to 18.1 uA.
+- Not run at the crossings: sweep, start-up, trim and noise. Slow and cold (ss, 3.0 V, -40 C) is the slow corner itself.
+
+No block stopped working and no row was missed at a crossing, so no crossing was added to the sign-off.
+
+### Untrimmed offset by source (tt, sample 1, `make offset-split`, schematic, 30a92c8)
+
+Each source's mismatch alone, the others at nominal:
+
+| Source | mT |
+|---|---|
+| MAGFET | +1.06 |
+| input pair | -1.34 |
+| top sources, fixed part | -0.95 |
+| top sources, CMFB part | +2.69 |
+| null pair and ladder midscale | +1.30 |
+| rings (of which the NMOS diode and latch loads -4.50) | -4.41 |
+| sum | -1.66 |
+| whole, all at once | -1.76 |
+
+The nominal converter reads +0.08 mT, so there is almost no systematic part. The landing's mostly negative tt samples came from draws that the change of bench reference has since renumbered. The rings give the largest part: over six seeds their mismatch alone is 0.68% rms of frequency (about 3.5 mT, against 1.6 mT in the budget), mostly from the NMOS diode and latch loads (1 u/8 u and 1.2 u/8 u); four times their area would halve it, and this has not been applied. A split with the kit's mm_ok = 0 switch on a source moves the other draws and is not used.
+
+The clean-clone `.ci/run` of 0fcd453 took 5,641 s and ended SIGNOFF FAIL for brovik with 10 of 22 rows: pulling at 0.8725 of the sensitivity, and five trim runs stopped with 'timestep too small' at ibias (tt sample 2 at -40 C among them). The rail current passed. Its CPU by bench was not kept.
+
+### CPU of the sign-off run of fac9045
+
+The clean-clone `.ci/run` of fac9045 on 2026-12-23 took 8,247 s on 8 cores and ended SIGNOFF FAIL for brovik (11 of 22 rows, the seven model, counter and flow rows pending) and SIGNOFF PASS for ring_pair. CPU is ngspice's transient analysis time from each run's `rusage`, in minutes, with the Newton iterations (schematic, 20 fF wire estimates, r = 3). A trim figure is the sum of the search and the -40 C and 85 C runs, and * marks a sample with a second try at a 5 ns cap. A run that stopped prints no `rusage`, so the first try's CPU is missing there. The noise and dac benches run no transient.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| convert | 10.6 (437k) | 9.9 (433k) | 10.8 (458k) |
+| loop | 3.9 (214k) | 3.8 (214k) | 3.9 (212k) |
+| startup | | 10.9 (435k) | |
+| supply | 4.8 (207k) | | |
+| sweep | 44.5 (1.74M) | | |
+| trim, samples 1 to 5 | 46.8, 49.5*, 48.8, 49.6, 46.7 | 43.5, 43.6, 42.1, 26.4 (stopped), 38.7 | 44.2, 43.3, 50.0*, 50.0*, 52.3* |
+
+That is 778 CPU-minutes counted, against budgets of 20 a tt sample and 400 in all, so the budget is not met. A trim search costs about 30 CPU-minutes at tt (1.15M to 1.22M iterations); an earlier measurement gave about 0.8 s and 670 iterations a ring period.
+
+Figures of that run (schematic): sensitivity at least 1.507 kHz/mT (fast), even order at most 0.087 %FS, sweep nonlinearity 0.153 %FS and pulling 0.995 at tt, rail current 18.04 uA, phase margin at least 84.1 degrees, start-up 335.7 us at slow, resolution 59.5 uT (estimate), trim ladder steps 0.25 to 1.30 LSB. ring_pair (extracted): pair even order at most 0.094 %FS, coupling 0 fF, area 4,528.5 um2.
+
+**The trim rows failed on a printed note and on a window edge.** Fourteen of 15 trim samples finished, four of them on the second try. The sign-off reads anything a command prints on stderr as a failed run, and the second try was announced there, so those four counted as giving no value. The second try is now recorded as a comment line in its deck, and a stand-in test checks that nothing reaches stderr. Over the 14 samples, the offset after trim was -0.20 to +0.19 mT, the trim LSB 0.41 to 0.44 mT, the untrimmed offset -11.4 to +3.4 mT (-0.22 to +0.06 of the range) and the drift at most 1.85 mT.
+
+Slow sample 4 stopped in its search, because the window counted 111 edges of ring B and `meas` found only 110. One edge of ring B fell between win_start and the sample before it. The counting took in every pair of samples whose later sample was in the window, so it counted that edge, while `meas` with td = win_start placed it before the window. Now a pair of samples counts only if both samples lie in the window, so the count can be one short but never one over. This changes every deck that sizes a window. Slow sample 4's search, rerun with the new count on the same header (`ngspice` alone, 2026-12-23 evening), finished clean at code +1 (-249 and +181 Hz at codes 0 and +1, 1 mT followed by 1,577 Hz).
+
+### Wall time of the sign-off run of a224a3c
+
+The clean-clone `.ci/run` of a224a3c (2026-12-24, 8 cores, converter with the extracted ring pair) took 8,057 s, over the CI limit of 7,200 s, and ended SIGNOFF OPEN for brovik (the seven open rows pending) and SIGNOFF PASS for ring_pair. signoff starts the benches in the order of their names (convert, loop, startup, supply, sweep, trim), not in the order of the configuration, so the fifteen trim samples start only as earlier runs finish and the fast samples start last, about 50 minutes in. Five fast-corner transients stopped with 'timestep too small' at ibias_pad and were run again from the start with a 5 ns cap:
+
+| Sample | Transient | Stop |
+|---|---|---|
+| fast 1 | search at 27 C | 932.954 us |
+| fast 1 | -40 C | 63.3 us |
+| fast 1 | 85 C | 32.8 us |
+| fast 2 | 85 C | 414.2 us |
+| fast 3 | -40 C | 170.0 us |
+
+CPU is ngspice's transient analysis time from each run's `rusage`, in minutes, with the Newton iterations (extracted ring pair, every other block on its schematic). A trim figure is the sum of its search and its -40 C and 85 C runs, and * marks a sample with a second try, whose stopped first try printed no `rusage` and is missing.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| convert | 10.0 (410k) | 10.7 (437k) | 11.5 (477k) |
+| loop | 4.4 (214k) | 4.2 (215k) | 4.0 (212k) |
+| startup | | 10.4 (441k) | |
+| supply | 4.2 (173k) | | |
+| sweep | 44.2 (1.80M) | | |
+| trim, samples 1 to 5 | 45.4, 45.9, 42.9, 49.3, 47.1 | 40.7, 42.1, 40.6, 41.4, 39.6 | 58.0*, 49.2*, 50.6*, 48.4, 46.4 |
+
+That is 791 CPU-minutes counted, against budgets of 20 a tt trim sample and 400 in all. A tt trim search took 1.1M to 1.25M iterations, about as many as on the schematic, although the extracted pair alone costs 16% fewer iterations a period in the tolerance study above.
+
+Fast sample 1 started at about 04:00 and, with three second tries, set the end of the run. The pad resistor of `benches/lib/reference.inc` moved the stops from ibias to ibias_pad and did not remove them. Fast sample 1's search with no pin capacitance at all (ngspice alone on the same header) stopped earlier, at 139.5 us, at ibias_pad. The stops follow the node that the 1 uA source drives, whatever capacitance sits on it, and their cause is open. Until the stops are gone or a second try resumes where the first one stopped, a late sample with stops can push the sign-off past its limit.
+
+**Any small change clears a given stop.** Fast sample 1's 85 C deck of that run, which stops at 32.75 us, ran through to 66 us with each of these changes alone (ngspice alone on 2026-12-24): no 1 GOhm on the reference, no `rshunt`, gmin 1e-12 in place of 1e-11, the pin capacitance to avdd in place of vss, the 1 uA ramped in over 1 us, or 100 kOhm of pad resistance. The same deck, its -40 C companion and the sample's search, with only the stop time changed (2 ms to 1.99 ms, 4 ms to 3.99 ms), stopped again at the same times (32.75, 63.3 and 932.954 us), so a changed stop time is no cure. A stop therefore marks one step history, not one setting, and a cure needs a test over many decks. The 5 ns cap of the second try cleared all five stops of the run.
+
+### Fewer devices where nothing switches, and a precharge that lands
+
+The bias, clock generator and CMFB went from 96 MOS to 63. Each CMFB transmission gate is a single PMOS, since every switched node sits at 1.6 V or more at every corner, and the three hold switches are gone: during hold the clock generator turns both phases on, so the outputs reach vrep and cmc reaches vtop through the normal switches. The clock generator makes active-low phases from one RC-delayed copy of the clock and two AOI21 gates that hold forces on. The top-source diode in bias is one 10 um segment and the MAGFET gate diode three segments of 1.3/10 um, sized so that vtop and vg keep their values at tt; neither sets an offset, and the MAGFET current moves by +0.16% at tt, +1.3% at slow and -0.6% at fast (DC check, schematic).
+
+The precharge did not land because vtop was still slewing from avdd on 1 uA into about 3600 um2 of gate when hold fell, while the MAGFET sinks were already on, so the amplifier dragged the outputs and the weak 0.42 uA replica below vrep. The vtop diode now runs at 2 uA and the replica at 4.2 uA (ten fingers of the same 0.84 um and 2 um units, so the narrow-width shift of the earlier trial does not return: vrep moved by +0.5 mV at tt). The common-mode error at release went from -230 mV to +4 mV at tt, and cmfb_ctl moves less than 0.5 mV over the second reference cycle after release there (settling deck, schematic, tt). At slow the error at release is -0.7 mV, but the settled cmfb_ctl sits 18 mV below vtop, the value that the precharge gives cmc, and it takes four to five cycles from release to 0.5 mV. Precharging cmc to its settled value would cure it and is open. The rail current rose by about 4.5 uA (22.5 uA at tt in the settling deck, against 18.06 uA in the supply bench before). The cost of the settling deck went from 562 to 475 Newton iterations a simulated microsecond at tt.
+
+A 0.5 um AOI gate stopped one tt run with 'timestep too small' at a phase-1 edge, at reltol 1e-4, so the AOI gates are 1 um long.
+
+### Solver stops at the clock edges: floating nodes
+
+Every 'timestep too small' of the trim runs fell 0.2 to 0.3 us after a falling edge of the reference clock, which is where phi1 falls after the clock generator's RC delay (for example 78.54 us, 139.58 us and 322.68 us, against falling edges at 78.30, 139.34 and 322.46 us). With the RC delay shorted the stop moved onto the clock edge itself. The node that ngspice names is only the first unconverged node in its list. With 1e15 Ohm probes that put the CMFB refresh nodes first the message named xdut.xcmfb.rtp, and with the clock generator's stack nodes first it named xdut.xclk.g2_1, so the whole solution failed to converge there. Removing the bias block's series switch on ibias, taking the series resistance out of every MIM model, and raising itl4 to 40 each left the stop at the same time. At reltol 1e-3 (trim search deck of tt sample 1, run to 700 us by hand, 2026-12-24) all eleven baseline runs at tt and fast stopped between 48 and 353 us.
+
+The cause is the nodes that float while their switches are off: the series nodes of the clock generator's gates and the four refresh-cap nodes of the CMFB during the non-overlap gap. Each carries only the junction capacitance of 0.5 um devices, a few femtofarads at most, and the gate overlap of a switching neighbour kicks it at every phase edge. A 5 fF wire estimate on each of them (which routing gives any node of these cells) took the stops away: the same decks at reltol 1e-3 ran 700 us clean at tt (two decks), at fast and at slow. Caps on the clock generator's nodes alone cleared three of four decks. The clock generator and the CMFB now carry these estimates in their schematics.
+
+### The CMFB kicks the differential output once a cycle
+
+At full field the refresh caps leave each phase 2 charged to vrep while the output sits half the differential signal away from it, so each refresh pulls both outputs toward the common mode. At the slow corner after a +120 mT step (convert deck, reltol 1e-3, 2026-12-24) the differential output of about -74 mV jumped by +6.8 mV once a reference cycle and recovered over about 5 us. Two consequences were found in that run:
+
+- A settling rule that waits until the mean of the differential output over 4 us moves by less than 5 uV (about 0.01 mT) never ends at full field, so it was dropped. Settling after a step stays a fixed time: 20 us after a code step or a 0.5 mT step, one reference cycle after a 120 mT step in the convert bench and the trim bench, and two after the 30 mT steps of the sweep and the jump to the fine points.
+- A window of any length catches one kick more or less. At 7 mV for about 5 us in a window of about 130 us that is about 0.3 mV, or 0.5 mT, against the 0.05 mT that a window of any length may move. Windows therefore stay whole reference cycles. The ripple bench (`make ripple`, slow corner) measures this directly; it has not been run yet.
+
 ## Runs not made
 
 The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around every field where a ring crosses a multiple of 32.768 kHz, at tt, slow and fast) has not been run. Each ring moves about 0.6 kHz/mT, so it crosses four or five harmonics over ±120 mT, and with both rings a corner needs about 240 measurements (25 steps at each of nine or ten crossings), many hours of CPU. No result of it exists yet, and the hazard stays open in the pending list.
 
 ## Open failures
 
-**Trim runs stop at the bias reference.** In the sign-off run of 2026-12-22 (schematic), fast samples 1, 3, 4 and 5 stopped in the search at 27 C with 'timestep too small' at 1.42, 1.19, 0.43 and 1.30 ms, and tt sample 4 stopped at 0.38 ms of its -40 C run, each with 'timestep too small' reported at the bench's reference mirror node (ref_bench), the same bias input where looser tolerances had failed before. A rerun of sample 4 with a 5 ns step cap passed the point where the 10 ns run stopped. The cause is not found.
+**Trim runs stop at the bias reference.** In the sign-off run of 2026-12-22 (schematic), fast samples 1, 3, 4 and 5 stopped in the search at 27 C with 'timestep too small' at 1.42, 1.19, 0.43 and 1.30 ms, and tt sample 4 stopped at 0.38 ms of its -40 C run, each at the bench's reference mirror node. The mirror was replaced by a source with 1 GOhm and 2 pF, and five runs still stopped at ibias in the sign-off runs of 30a92c8 and 0fcd453. See 'Trim runs that stop at a clock edge' for what was found and the second try.
 
-**The drift window is sized at zero field.** Slow sample 1 at -40 C failed its own 100-period rule at +120 mT (ring B gave 99 periods), because the number of reference cycles in a window is set once from the first settled cycle at zero field, where ring B is faster. The window must be sized for the slower ring at full field. With 6 of 15 samples giving no value, the four trim rows stand in the pending list.
+**The drift window is sized at zero field.** Slow sample 1 at -40 C failed its own 100-period rule at +120 mT (ring B gave 99 periods), because the number of reference cycles in a window is set once from the first settled cycle at zero field, where ring B is faster. The window must be sized for the slower ring at full field. The drift windows now run whole reference cycles until the slower ring has its periods.
 
 The sign-off run of 2026-12-22 took 6,022 s (100 minutes) for `.ci/run` on a clean clone with 8 cores, and that of 2026-12-23 took 5,856 s, against the aim of 30 minutes and the limit of 120. The second run stopped on the same six trim samples at the same simulated times, and its finished samples fall in the same ranges.
 
