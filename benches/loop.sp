@@ -77,6 +77,8 @@ save v(outp) v(outn) v(inp) v(inn) v(inp_ret) v(inn_ret) v(cmfb_ctl) i(vtp1) i(v
 save v.xmag.vsense1#branch v.xmag.vsense2#branch
 let tref = 1/32768
 let settle_limit = 40
+* common-mode movement over a reference cycle that ends the start-up settling
+let cm_tol = 1m
 let window_cycles = 6
 compose harmonic values 1 3 5 9 15 23 35 53
 let freq = harmonic / (window_cycles * tref)

@@ -183,3 +183,37 @@ The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/
      - The ring high level (about 0.76 V at fast against a dvdd of 1.32 V, prototype run, schematic) leaves each ring shifter's PMOS partly on, so the shifter draws current from dvdd, and neither the design notes nor the overview "Brovik" state it.
      - To be stated in the datasheet, outside the 3.3 V rail row.
      - Open. The datasheet stands in the pending list.
+
+Corners attempt
+---------------
+
+The findings C1 to C5 of the review of the corners attempt, with the runs of 2026-12-24 that cover them. Every converter figure here is from the whole converter with the extracted ring pair and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 32 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1, serious (every landing)
+     - The whole converter cost 0.84 CPU-seconds and 680 Newton iterations a simulated microsecond at tt, five sixths of it in the blocks that do not switch during a measurement.
+     - The bias, clock generator and CMFB went from 96 MOS to 63 (single PMOS refresh switches, no hold switches, one RC-delayed clock and two AOI21 gates, one-segment top diode). The bench reference is a 1 uA source with 1 GOhm and 2 pF behind 10 kOhm of pad wiring. The nodes that float while their switches are off carry 5 fF wire estimates, which took away the 'timestep too small' stops at the clock edges and let the converter run at reltol 1e-3 (the design notes, sections Fewer devices where nothing switches and Solver stops at the clock edges).
+     - Trim bench at tt (``signoff sim``, 2026-12-24): 0.40 CPU-seconds, about 380 iterations and 105 time points a simulated microsecond in the search. Every deck prints its ``rusage``; the CPU table of the sign-off run is in the design notes.
+   * - C2, moderate (sensitivity and model rows)
+     - Gear at reltol 1e-4 with a 10 ns cap read ring A 0.40% low and the zero-field difference 29 Hz low against reltol 1e-5 with a 2.5 ns cap; trapezoidal integration and trtol 14 stopped at the bench reference.
+     - The setting is chosen by comparison on the final design: gear, reltol 1e-3, ``tran 10n``. The stops at the reference node were the floating switch nodes of C1, not the reference.
+     - Convert bench at slow against the reference (the design notes, section Solver settings on the final design): ring A 0.12% low, sensitivity 1.640 against 1.646 kHz/mT.
+   * - C3, serious (every landing)
+     - The first budget did not add up: a trim sample at 0.4 s a microsecond is 13 to 14 CPU-minutes, and the sign-off 285 to 333 CPU-minutes before layout, faults and the model.
+     - Fewer devices (C1), reltol 1e-3, the sweep's fine points in a bench of their own, windows of whole reference cycles sized from the slower ring.
+     - Open: a tt trim sample counted 17.6 to 19.2 CPU-minutes against 15 (``signoff sim``, 2026-12-24). The cpu_budget row of the pending list holds the sign-off's figure and the attempts.
+   * - C4, moderate (sensitivity and model rows)
+     - Checks at zero field cannot guard full-field figures; a ripple check near zero passes a window error 240 times larger at full field.
+     - The solver setting was judged at zero field and at +120 mT at slow. The CMFB's refresh kicks the differential output by about 7 mV once a cycle at full field, so windows stay whole reference cycles and settling after a step is a fixed time (the design notes, section The CMFB kicks the differential output once a cycle). The convert, sweep, fine and trim benches measure a zero-field window before their first full-field one; the start-up bench times the start-up itself at +120 mT.
+     - Convert bench at slow: zero-field difference within 0.0016 mT and +120 mT difference 0.35% low against the reference. The ripple bench at ±120 mT at slow has not been run, so windows of any length are not taken.
+   * - C5, moderate (offset and pulling rows)
+     - A coupling of 0.05 fF allows a lock range of ±0.1 mT, and a lock test at half the sensitivity passes lock ranges up to 0.25 mT.
+     - The trim bench's lock test asks a 1 mT step at the final code to move f_a - f_b by at least 0.8 of the sensitivity, and fails a trial within 1 Hz of zero. The fine points about zero are a bench of their own (fine). The coupling bound of 0.025 fF belongs to the layout issue; the extracted coupling is 0 fF.
+     - Pull study of the ring pair alone (the design notes, section Pulling of two uncoupled rings): reltol 1e-3 reads 509.7 Hz against 509.5 Hz at the reference. Unit tests of the trim bench cover a locked and a partly pulled pair.

@@ -277,6 +277,43 @@ At full field the refresh caps leave each phase 2 charged to vrep while the outp
 - A settling rule that waits until the mean of the differential output over 4 us moves by less than 5 uV (about 0.01 mT) never ends at full field, so it was dropped. Settling after a step stays a fixed time: 20 us after a code step or a 0.5 mT step, one reference cycle after a 120 mT step in the convert bench and the trim bench, and two after the 30 mT steps of the sweep and the jump to the fine points.
 - A window of any length catches one kick more or less. At 7 mV for about 5 us in a window of about 130 us that is about 0.3 mV, or 0.5 mT, against the 0.05 mT that a window of any length may move. Windows therefore stay whole reference cycles. The ripple bench (`make ripple`, slow corner) measures this directly; it has not been run yet.
 
+### Solver settings on the final design (C2, C4)
+
+The convert bench at slow (ss, 3.0 V, -40 C, no mismatch, extracted ring pair, the blocks with their wire estimates) at the sign-off settings and at the reference, reltol 1e-5 with a 2.5 ns cap (`signoff sim` of the convert bench, 2026-12-24; the reference ran on a copy of the project with only the options and the `tran` line changed). One millitesla is about 1,646 Hz there.
+
+| Settings | f_a - f_b at 0 mT (Hz) | at +120 mT (Hz) | at -120 mT (Hz) | Ring A at 0 mT (Hz) | Sensitivity (kHz/mT) | Iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| reltol 1e-5, 2.5 ns cap (reference) | -2.0 | 197,504.6 | -197,479.0 | 771,496.6 | 1.6458 | 1,018k | 1,095, run beside one other |
+| reltol 1e-3, `tran 10n` (sign-off) | -4.6 | 196,817.2 | -196,786.4 | 770,567.7 | 1.6400 | 226k | 637, on a loaded machine |
+
+The sign-off settings read the zero-field difference 2.6 Hz (0.0016 mT) from the reference, against the 0.05 mT that a setting may move, and the +120 mT difference 0.35% low, against 0.5%. Ring A reads 0.12% low. So reltol 1e-3 with gear and a 10 ns step is kept for the converter configuration, with 4.5 times fewer iterations than the reference. The ring-pair configuration stays at reltol 1e-4. This comparison is on the landed current-steered stage, since no C2MOS stage was taken (section Rings).
+
+### Pulling of two uncoupled rings at the chosen settings (C5)
+
+The extracted ring pair alone at tt, its two controls 0.2 mV apart from bench sources through the amplifier's output impedance, five windows of 100 periods each (`signoff sim` of the ring-pair bench pull, 2026-12-24; the bench is outside the sign-off):
+
+| Settings | Mean f_a - f_b (Hz) | Spread over the five windows (Hz) | Iterations | CPU (s) |
+|---|---|---|---|---|
+| reltol 1e-5, 2.5 ns cap (reference) | 509.45 | 2.4 | 1,107k | 728 |
+| reltol 1e-3, `tran 10n` | 509.73 | 17.5 | 238k | 189 |
+| reltol 1e-4, `tran 10n` | 481.4 | 78 | 377k | 280 |
+
+At reltol 1e-3 the mean is within 0.3 Hz of the reference and no window is pulled toward zero, so the solver does not hold the rings together at the chosen settings; the window-to-window spread of 17.5 Hz is about 0.01 mT. Reltol 1e-4 read further from the reference than 1e-3 did. The circuit's own pulling is judged by the fine bench (the pulling row) and the trim bench's lock test, which now asks a 1 mT step at the final code to move f_a - f_b by at least 0.8 of the sensitivity and fails a trial that reads within 1 Hz of zero.
+
+### CPU of a trim sample at tt (C3)
+
+`signoff sim` of the trim bench at tt, five mismatch samples, 2026-12-24, with the other runs of the same command beside it (up to ten ngspice runs on 8 cores). User CPU from `rusage`; a microsecond is simulated time.
+
+| Sample | Search CPU (s) | -40 C run (s) | 85 C run (s) | Sample (CPU-minutes) | Iterations a us (search) | Time points a us | CPU a us (search) |
+|---|---|---|---|---|---|---|---|
+| 1 | 634 | 230 | 193 | 17.6 | 384 | 106 | 0.407 |
+| 2 | 712 | 218 | 205 | 18.9 | 373 | 105 | 0.402 |
+| 3 | 624 | 233 | 196 | 17.6 | 382 | 106 | 0.409 |
+| 4 | 640 | 241 | 190 | 17.9 | 383 | 106 | 0.411 |
+| 5 | 721 | 211 | 217 | 19.2 | 370 | 105 | 0.400 |
+
+The whole converter now costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, against 0.84 s and 680 iterations before the device cut and the change to reltol 1e-3 (C1). A sample counts 17.6 to 19.2 CPU-minutes, within the 20 of a single run and above the 15 of a tt sample. Its searches simulate 1.53 to 1.80 ms (eight or nine trials, the 1 mT step and +120 mT, each a settling time and five reference cycles) and its drift runs 0.39 to 0.45 ms each. Measuring the drift runs at zero field only, with the 27 C sensitivity, would save about three CPU-minutes a sample and is not done; it stays open with the CPU budget in the pending list.
+
 ## Runs not made
 
 The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around every field where a ring crosses a multiple of 32.768 kHz, at tt, slow and fast) has not been run. Each ring moves about 0.6 kHz/mT, so it crosses four or five harmonics over ±120 mT, and with both rings a corner needs about 240 measurements (25 steps at each of nine or ten crossings), many hours of CPU. No result of it exists yet, and the hazard stays open in the pending list.
