@@ -134,6 +134,10 @@ The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/
      - 8,057 s on 8 cores, over the CI limit of 7,200 s
      - 791 CPU-minutes counted, SIGNOFF OPEN for brovik (15 of 22 rows, the seven open ones pending), SIGNOFF PASS for ring_pair
      - converter with the extracted ring_pair, r = 3
+   * - sign-off run of 487b496 (2026-12-24)
+     - 3,544 s on 8 cores
+     - about 477 CPU-minutes counted, SIGNOFF OPEN for brovik (15 of 22 rows, the seven open ones pending), SIGNOFF PASS for ring_pair
+     - converter with the extracted ring_pair, bias, clock generator and CMFB cut to 63 MOS, reltol 1e-3
 
 .. list-table::
    :header-rows: 1
@@ -146,23 +150,23 @@ The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/
    * - L1, serious (sensitivity row)
      - The landed ring nodes carried no wire estimate. The sign-off run of 95c32ba (schematic) gave 1.241, 1.259 and 1.201 kHz/mT at tt, slow and fast, and the wiring of a drawn core, which routes every ring node to its MIM load, takes the fast corner under the row. The figures per femtofarad are in the design review of the architecture, section L1.
      - The ring netlist carries a 20 fF wire estimate on each of its six nodes and on its control node, and the divider's R2 went from 2 to 4 MOhm, so r = 3 (commit 30a92c8). The linear current law of a C2MOS stage was not taken up (L4).
-     - Convert bench at every corner in the sign-off run of fac9045 (schematic, 20 fF wire estimates): sensitivity at least 1.507 kHz/mT, at fast. Convert at the corner crossings (``signoff sim`` on 30a92c8, schematic): 1.503 to 1.606 kHz/mT. Convert bench in the sign-off run of a224a3c (extracted pair): 1.585, 1.599 and 1.538 kHz/mT at tt, slow and fast.
+     - Convert bench at every corner in the sign-off run of fac9045 (schematic, 20 fF wire estimates): sensitivity at least 1.507 kHz/mT, at fast. Convert at the corner crossings (``signoff sim`` on 30a92c8, schematic): 1.503 to 1.606 kHz/mT. Convert bench in the sign-off run of a224a3c (extracted pair): 1.585, 1.599 and 1.538 kHz/mT at tt, slow and fast. Convert bench in the sign-off run of 487b496 (extracted pair, reduced bias and CMFB, reltol 1e-3): 1.588, 1.640 and 1.522 kHz/mT.
    * - L2, serious (offset and pulling rows)
      - The plan's floorplan put ring A stages beside ring B stages, with the MIM loads of both rings in one array. A small capacitance between an A node and a B node locks the pair near zero field, and a locked sample reads 0 Hz whatever its offset. The coupling figures are in the design review of the architecture, section L2.
      - ring_pair is drawn by a Magic script from the kit's device generators (commit 2753c76). Each ring is its own row, ring B is ring A turned by 180 degrees, vss shields run between the A and B routes and capacitors, and the stage sources of both rings are interleaved in one control array with dummies at the ends. The coupling bench reads the largest A-to-B capacitance from the extraction against the ring_coupling row (at most 0.05 fF).
      - ring_pair in the sign-off run of fac9045 (extracted): coupling 0 fF, SIGNOFF PASS. Pulling row in the same run (schematic): 0.995 at tt. The 0.873 of the sign-off run of 30a92c8 came from the sweep's settling after a 121 mT jump, not from pulling (the design notes, section Solver or circuit near zero field (L3)), and the sweep now waits two reference cycles after a step of 30 mT or more. Pulling row in the sign-off run of a224a3c (extracted pair): 0.992 at tt.
    * - L3, serious (offset row)
      - In the sign-off run of 2026-12-22 (schematic), tt sample 5 read -630 Hz at code -4, -25 Hz at code -3 and exactly 0 Hz at code -2, where a step of about 520 Hz a code predicts about +495 Hz. The rings were locked over at least 0.4 mT, and the reported trimmed offset says nothing about the true one.
-     - The trim bench fails a sample whose difference reads exactly 0 Hz at any code, or whose difference at the final code moves by less than half of the sensitivity for a 1 mT field step (commit ab6d637). Two stand-in tests cover both cases. Two uncoupled rings at tt (``signoff sim`` runs of 2026-12-23 evening, schematic, 700 us) held 491 Hz apart when run alone and 461 to 528 Hz apart in one transient at the sign-off settings, against 498 to 500 Hz at reltol 1e-5 with a 2.5 ns cap, so the solver does not hold them together. In the same study the whole converter at tt followed ±0.5 and ±1 mT with a slope of 1.00 of the sensitivity, so the circuit does not either.
-     - Trim bench in the sign-off run of fac9045 (schematic): 14 of 15 samples finished their search with the lock check in place, with an offset after trim of -0.20 to +0.19 mT. The trim rows failed there on the second try printed on stderr and on a window that counted one edge too many, both mended in commit c629329 and not yet through a CI run. The design notes name no cause for the exact zero of the run of 2026-12-22.
+     - The trim bench fails a sample whose difference reads exactly 0 Hz at any code, or whose difference at the final code moves by less than half of the sensitivity for a 1 mT field step (commit ab6d637). Since C5 the test asks for 0.8 of the sensitivity, and a trial within 1 Hz of zero counts as locked. Two stand-in tests cover both cases. Two uncoupled rings at tt (``signoff sim`` runs of 2026-12-23 evening, schematic, 700 us) held 491 Hz apart when run alone and 461 to 528 Hz apart in one transient at the sign-off settings, against 498 to 500 Hz at reltol 1e-5 with a 2.5 ns cap, so the solver does not hold them together. In the same study the whole converter at tt followed ±0.5 and ±1 mT with a slope of 1.00 of the sensitivity, so the circuit does not either.
+     - Trim bench in the sign-off run of fac9045 (schematic): 14 of 15 samples finished their search with the lock check in place, with an offset after trim of -0.20 to +0.19 mT. The trim rows failed there on the second try printed on stderr and on a window that counted one edge too many, both mended in commit c629329 and not yet through a CI run. The design notes name no cause for the exact zero of the run of 2026-12-22. Trim bench in the sign-off run of 487b496 (extracted pair, 0.8 lock test): 15 of 15 samples gave a value, offset after trim -0.20 to +0.19 mT at tt, slow and fast.
    * - L4, serious (technique)
      - The landed delay_cell is a current-steered differential stage (one controlled source steered into either output, diode and latch NMOS loads) with no clocked devices, and its schematic called it C2MOS. Its high level is about 0.85 V at tt, 0.92 V at slow and 0.76 V at fast (prototype run, schematic).
-     - Three C2MOS stages after the reference paper's delay element (Section II) were run as a ring pair alone (schematic, gear, reltol 1e-4, ``tran 10n``) against 669 Newton iterations and 154 ms of CPU a ring period at tt for the current-steered stage. A1 took 4,854 iterations and 1,780 ms, A2 stopped with 'timestep too small' within 1 us of reset, and A3 took 3,299 iterations and 1,336 ms. At 8.7 to 11.5 times the CPU a period no trim sample fits in 20 CPU-minutes, so the current-steered stage stays and its schematic names it as such (commit 30a92c8).
-     - Open. ring_c2mos stands in the pending list with the three attempts (the design notes, section Rings).
+     - Three C2MOS stages after the reference paper's delay element (Section II) were run as a ring pair alone (schematic, gear, reltol 1e-4, ``tran 10n``) against 669 Newton iterations and 154 ms of CPU a ring period at tt for the current-steered stage. A1 took 4,854 iterations and 1,780 ms, A2 stopped with 'timestep too small' within 1 us of reset, and A3 took 3,299 iterations and 1,336 ms. At 8.7 to 11.5 times the CPU a period no trim sample fits in 20 CPU-minutes, so the current-steered stage stays and its schematic names it as such (commit 30a92c8). A fourth attempt, A4y (a tracking NMOS bias, clamp diodes that hold the swing to 0.85 V, 14 MOS a stage), took 506 iterations and 0.31 CPU-seconds a simulated microsecond against 434 and 0.18 s for the current-steered stage on the same ring-pair deck, over the ring pair's 0.2 s, and with the clamps its switches never turn off, so it draws static current.
+     - Open. ring_c2mos stands in the pending list with the four attempts (the design notes, section Rings). The ring pair alone with the current-steered stage, extracted, cost 0.16 to 0.20 CPU-seconds and 495 to 556 iterations a simulated microsecond (reltol 1e-4) in the pair bench of the sign-off run of 487b496.
    * - L5, serious (CI time)
      - The sign-off run of 95c32ba (schematic) took 5,856 s on 8 cores against an aim of 30 minutes, and 628 CPU-minutes, of which the trim bench took 517. A sign-off run of the landed project on a machine with a few other jobs lost the sweep (60-minute time-out), the start-up (30) and 14 of 15 trim samples (90).
      - The bench reference is a 1 uA source on avdd with 1 GOhm and 2 pF in place of the PMOS mirror. Windows run whole reference cycles until both rings have 100 periods, and no cycle is spent only to size one. Every deck prints its ``rusage``. These three came with commit ab6d637. A trim transient that stops with 'timestep too small' is run once more with a 5 ns cap (commit fa2db74). Time-outs are at least three times the wall time in the sign-off run of 95c32ba: convert 40, sweep 120, start-up 50 and trim 240 minutes, since a trim sample may run its search twice.
-     - Open. The sign-off run of a224a3c (extracted pair) counted 791 CPU-minutes against 400, 42.9 to 49.3 CPU-minutes a tt trim sample against 20, and 8,057 s of wall time, over the CI limit of 7,200 s, because five fast-corner transients stopped at ibias_pad and were run a second time late in the run (the design notes, section Wall time of the sign-off run of a224a3c). Stiffer CMFB precharges saved about two settling cycles a transient and reltol 1e-3 stopped at ibias in every trim deck tried, so neither was taken. With the extracted pair the sign-off settings read the zero-field difference within 0.001 mT of the reltol 1e-5 run with a 2.5 ns cap (the design notes, section Solver settings against the reference).
+     - Open. The sign-off run of a224a3c (extracted pair) counted 791 CPU-minutes against 400, 42.9 to 49.3 CPU-minutes a tt trim sample against 20, and 8,057 s of wall time, over the CI limit of 7,200 s, because five fast-corner transients stopped at ibias_pad and were run a second time late in the run (the design notes, section Wall time of the sign-off run of a224a3c). Stiffer CMFB precharges saved about two settling cycles a transient and reltol 1e-3 stopped at ibias in every trim deck tried, so neither was taken. With the extracted pair the sign-off settings read the zero-field difference within 0.001 mT of the reltol 1e-5 run with a 2.5 ns cap (the design notes, section Solver settings against the reference). The sign-off run of 487b496 (2026-12-24, extracted pair) took 3,544 s on 8 cores and counted about 477 CPU-minutes, with no trim transient stopped; the budget of 320 stays open in the pending list with three recorded attempts (the design notes, section CPU of the sign-off run of 487b496).
    * - L6, start-up window
      - Windows were sized at zero field, where ring B at slow is faster than at +120 mT. In the sign-off run of 2026-12-22 (schematic) the trim drift window of slow sample 1 at -40 C gave only 99 periods of ring B at +120 mT.
      - The start-up bench sizes its sliding windows from the slower ring in its last cycle at +120 mT and runs 24 cycles instead of 30. The drift windows run whole reference cycles until the slower ring has its periods (commit ab6d637).

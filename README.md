@@ -1,6 +1,6 @@
 # Brovik
 
-Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a battery metering chip. A folded-cascode magneto-operational amplifier (MOP), whose NMOS sinks are the two halves of a split-drain MAGFET, turns the field perpendicular to the die into a differential control voltage. Its outputs drive the controlled sources of two matched three-stage current-starved rings in opposite directions (today a current-steered differential stage; the specification's C2MOS stage is pending, see the design notes), so the difference f_a - f_b is linear in field while the square-law term of each ring cancels. Shifters hand both rings and the 32.768 kHz reference to a counter on the 1.2 V rail, and the two ring shifters are drawn inside the ring-pair core. The technique follows Chen, Kuo and Liu, "CMOS Magnetic Field to Frequency Converter", IEEE Sensors Journal, 2003, Section II.
+Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a battery metering chip. A folded-cascode magneto-operational amplifier (MOP), whose NMOS sinks are the two halves of a split-drain MAGFET, turns the field perpendicular to the die into a differential control voltage. Its outputs drive the controlled sources of two matched three-stage current-starved rings in opposite directions (today a current-steered differential stage; the specification's C2MOS current-starved stage is pending after four attempts, see the design notes), so the difference f_a - f_b is linear in field while the square-law term of each ring cancels. Shifters hand both rings and the 32.768 kHz reference to a counter on the 1.2 V rail, and the two ring shifters are drawn inside the ring-pair core. The technique follows Chen, Kuo and Liu, "CMOS Magnetic Field to Frequency Converter", IEEE Sensors Journal, 2003, Section II.
 
 ```
             field                        clk32k ──► clkgen ──► phi1/phi2, hold
@@ -31,11 +31,11 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Results
 
-The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V).
+The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic; the sign-off marks them "on the schematic" because those blocks are. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V). Every figure below is from the clean-clone `.ci/run` of 487b496 (2026-12-24), which ended SIGNOFF OPEN (only the pending model, counter and flow rows are open) for brovik and SIGNOFF PASS for ring_pair.
 
 ### Drawn core
 
-ring_pair holds both rings with their controlled sources, MIM loads, reset devices and the two ring shifters, drawn by `layout/ring_pair.tcl` from the kit's device generators. Each shifter sits on its own dvdd well at the end of its ring's row, so the core has two dvdd pieces that the level above must join. `signoff run signoff/ring_pair.toml` in the clean-clone `.ci/run` of a224a3c (2026-12-24, extracted) gave:
+ring_pair holds both rings with their controlled sources, MIM loads, reset devices and the two ring shifters, drawn by `layout/ring_pair.tcl` from the kit's device generators. Each shifter sits on its own dvdd well at the end of its ring's row, so the core has two dvdd pieces that the level above must join.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -43,26 +43,33 @@ ring_pair holds both rings with their controlled sources, MIM loads, reset devic
 | LVS | match | match | | |
 | Pair square-law residue over the control swing of ±120 mT | at most 1 %FS | 0.054 | 0.035 | 0.134 |
 | Largest A-to-B coupling | at most 0.05 fF | 0 | | |
-| Area | | 4,824.1 um2 | | |
 
 ### Converter
 
-Figures from the clean-clone `.ci/run` of a224a3c (2026-12-24), with the ring pair extracted. It ended SIGNOFF OPEN for brovik, where only the pending model, counter and flow rows are open, and SIGNOFF PASS for ring_pair.
-
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Sensitivity | at least 1 kHz/mT | 1.585 | 1.599 | 1.538 | convert |
-| Square-law residue | at most 1 %FS | 0.029 | 0.021 | 0.060 | convert |
-| Nonlinearity, whole converter swept over ±120 mT | at most 1 %FS | 0.197 | | | sweep |
-| Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 0.992 | | | sweep |
-| 3.3 V rail current | below 35 uA | 18.07 | | | supply |
-| Amplifier phase margin | at least 55 deg | 89.8 | 84.1 | 96.4 | loop |
-| Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 335.7 | | startup |
+| Sensitivity | at least 1 kHz/mT | 1.588 | 1.640 | 1.522 | convert |
+| Square-law residue | at most 1 %FS | 0.021 | 0.010 | 0.024 | convert |
+| Nonlinearity, whole converter at nine fields over ±120 mT | at most 1 %FS | 0.010 | | | sweep |
+| Slope at the zero of f_a - f_b over the sensitivity (pulling) | 0.9 to 1.1 | 1.005 | | | fine |
+| 3.3 V rail current | at most 35 uA | 22.51 | | | supply |
+| Amplifier phase margin | at least 55 deg | 90.0 | 84.3 | 96.6 | loop |
+| Start-up to 1% FS of the final difference at +120 mT | at most 500 us | | 244.1 | | startup |
 | Shifted enable en_n high while en is low and low once the rings run (flag) | 1 | 1 | 1 | 1 | convert |
 
-The trim bench gave a value for all 15 mismatch samples (5 at each corner): offset after trim -0.17 to +0.18 mT (limit ±1 mT), trim LSB 0.40 to 0.44 mT (at most 1 mT), untrimmed offset -7.8 to +3.0 mT, which is -0.15 to +0.06 of the correction range toward it (limit ±0.77), and drift from -40 to 85 C with the 27 C code of at most 1.67 mT (limit 10 mT). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), and the trim sign and the planted divider fault also passed. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.6 to 59.4 uT against a stretch aim of 20 uT, and is not met.
+The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 
-That run took 8,057 s of wall time on 8 cores, over the CI limit of 7,200 s, and counted 791 CPU-minutes against a budget of 400. The design notes give each bench's CPU and the five fast-corner transients that were run a second time. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the reference-harmonic sweep, the planted model and logic faults, and the datasheet.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Offset after trim (mT) | ±1 | -0.08 to +0.19 | -0.20 to +0.19 | -0.09 to +0.02 |
+| Trim LSB (mT) | at most 1 | 0.410 to 0.433 | 0.414 to 0.436 | 0.404 to 0.428 |
+| Untrimmed offset over the correction range toward it, mean ± 3 sigma | within ±0.77 | -0.39 to +0.46 | -0.37 to +0.44 | -0.42 to +0.49 |
+| Drift from -40 to 85 C with the 27 C code (mT) | at most 10 | 0.48 to 1.03 | 0.46 to 1.06 | 0.55 to 0.92 |
+| Untrimmed offset (mT, reported) | | -8.6 to +11.4 | -8.3 to +11.0 | -9.0 to +11.9 |
+
+The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
+
+That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the reference-harmonic sweep, the planted model and logic faults, and the datasheet.
 
 ## Use
 

@@ -314,13 +314,82 @@ At reltol 1e-3 the mean is within 0.3 Hz of the reference and no window is pulle
 
 The whole converter now costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, against 0.84 s and 680 iterations before the device cut and the change to reltol 1e-3 (C1). A sample counts 17.6 to 19.2 CPU-minutes, within the 20 of a single run and above the 15 of a tt sample. Its searches simulate 1.53 to 1.80 ms (eight or nine trials, the 1 mT step and +120 mT, each a settling time and five reference cycles) and its drift runs 0.39 to 0.45 ms each. Measuring the drift runs at zero field only, with the 27 C sensitivity, would save about three CPU-minutes a sample and is not done; it stays open with the CPU budget in the pending list.
 
+### CPU of the sign-off run of 487b496 (2026-12-24)
+
+The clean-clone `.ci/run` of 487b496 on 8 cores took 3,544 s (59.1 minutes) of wall time, of which the converter's spec checks took 3,245 s and its planted fault 144 s, and ended SIGNOFF OPEN for brovik (every failure on the pending list) and SIGNOFF PASS for ring_pair. User CPU is ngspice's `rusage` of each deck, with up to eight runs at once and the two drift transients of a trim sample beside each other; a microsecond is simulated time up to the last window. The dac and noise decks print no transient `rusage` (their analyses are DC and .noise) and took 17 to 36 s of wall time a run; the coupling bench runs no simulation.
+
+| Configuration | Bench | Corner or sample | CPU-minutes | Parts (user CPU, simulated time, iterations and time points a us) |
+|---|---|---|---|---|
+| brovik | convert | fast | 5.3 | deck: 321 s, 584 us, 362 it/us, 105 tp/us |
+| brovik | convert | slow | 6.0 | deck: 359 s, 646 us, 350 it/us, 103 tp/us |
+| brovik | convert | tt | 5.4 | deck: 321 s, 585 us, 362 it/us, 105 tp/us |
+| brovik | dac | fast | 0.0 | deck: 0 s |
+| brovik | dac | fast_sample_1 | 0.0 | deck: 0 s |
+| brovik | dac | fast_sample_2 | 0.0 | deck: 0 s |
+| brovik | dac | fast_sample_3 | 0.0 | deck: 0 s |
+| brovik | dac | fast_sample_4 | 0.0 | deck: 0 s |
+| brovik | dac | fast_sample_5 | 0.0 | deck: 0 s |
+| brovik | dac | slow | 0.0 | deck: 0 s |
+| brovik | dac | slow_sample_1 | 0.0 | deck: 0 s |
+| brovik | dac | slow_sample_2 | 0.0 | deck: 0 s |
+| brovik | dac | slow_sample_3 | 0.0 | deck: 0 s |
+| brovik | dac | slow_sample_4 | 0.0 | deck: 0 s |
+| brovik | dac | slow_sample_5 | 0.0 | deck: 0 s |
+| brovik | dac | tt | 0.0 | deck: 0 s |
+| brovik | dac | tt_sample_1 | 0.0 | deck: 0 s |
+| brovik | dac | tt_sample_2 | 0.0 | deck: 0 s |
+| brovik | dac | tt_sample_3 | 0.0 | deck: 0 s |
+| brovik | dac | tt_sample_4 | 0.0 | deck: 0 s |
+| brovik | dac | tt_sample_5 | 0.0 | deck: 0 s |
+| brovik | fine | tt | 11.2 | deck: 671 s, 1132 us, 369 it/us, 105 tp/us |
+| brovik | loop | fast | 3.3 | deck: 197 s |
+| brovik | loop | slow | 3.2 | deck: 194 s |
+| brovik | loop | tt | 3.1 | deck: 183 s |
+| brovik | noise | fast | 0.0 | deck: 0 s |
+| brovik | noise | slow | 0.0 | deck: 0 s |
+| brovik | noise | tt | 0.0 | deck: 0 s |
+| brovik | startup | slow | 6.5 | deck: 389 s, 737 us, 361 it/us, 104 tp/us |
+| brovik | supply | tt | 2.1 | deck: 125 s, 219 us, 338 it/us, 104 tp/us |
+| brovik | sweep | tt | 18.0 | deck: 1080 s, 1927 us, 371 it/us, 105 tp/us |
+| brovik | trim | fast_temp_27_sample_1 | 26.7 | cold: 368 s, 391 us, 408 it/us, 109 tp/us; hot: 332 s, 360 us, 373 it/us, 105 tp/us; search: 899 s, 1497 us, 394 it/us, 106 tp/us |
+| brovik | trim | fast_temp_27_sample_2 | 26.8 | cold: 336 s, 391 us, 400 it/us, 108 tp/us; hot: 333 s, 390 us, 364 it/us, 105 tp/us; search: 941 s, 1527 us, 385 it/us, 106 tp/us |
+| brovik | trim | fast_temp_27_sample_3 | 25.7 | cold: 318 s, 391 us, 409 it/us, 109 tp/us; hot: 265 s, 360 us, 370 it/us, 105 tp/us; search: 961 s, 1497 us, 391 it/us, 106 tp/us |
+| brovik | trim | fast_temp_27_sample_4 | 25.5 | cold: 249 s, 391 us, 409 it/us, 108 tp/us; hot: 216 s, 360 us, 373 it/us, 105 tp/us; search: 1063 s, 1528 us, 394 it/us, 106 tp/us |
+| brovik | trim | fast_temp_27_sample_5 | 22.9 | cold: 188 s, 391 us, 398 it/us, 108 tp/us; hot: 175 s, 391 us, 367 it/us, 105 tp/us; search: 1008 s, 1527 us, 380 it/us, 105 tp/us |
+| brovik | trim | slow_temp_27_sample_1 | 27.3 | cold: 280 s, 451 us, 363 it/us, 104 tp/us; hot: 269 s, 421 us, 352 it/us, 103 tp/us; search: 1092 s, 1833 us, 365 it/us, 103 tp/us |
+| brovik | trim | slow_temp_27_sample_2 | 27.8 | cold: 261 s, 452 us, 354 it/us, 103 tp/us; hot: 254 s, 452 us, 350 it/us, 103 tp/us; search: 1149 s, 1802 us, 361 it/us, 103 tp/us |
+| brovik | trim | slow_temp_27_sample_3 | 27.5 | cold: 280 s, 483 us, 364 it/us, 104 tp/us; hot: 225 s, 422 us, 350 it/us, 103 tp/us; search: 1143 s, 1802 us, 366 it/us, 103 tp/us |
+| brovik | trim | slow_temp_27_sample_4 | 30.3 | cold: 433 s, 513 us, 364 it/us, 104 tp/us; hot: 335 s, 422 us, 354 it/us, 103 tp/us; search: 1047 s, 1832 us, 364 it/us, 103 tp/us |
+| brovik | trim | slow_temp_27_sample_5 | 29.7 | cold: 347 s, 452 us, 353 it/us, 103 tp/us; hot: 362 s, 482 us, 352 it/us, 103 tp/us; search: 1074 s, 1832 us, 359 it/us, 103 tp/us |
+| brovik | trim | tt_temp_27_sample_1 | 25.2 | cold: 342 s, 452 us, 384 it/us, 106 tp/us; hot: 268 s, 391 us, 369 it/us, 105 tp/us; search: 902 s, 1558 us, 384 it/us, 106 tp/us |
+| brovik | trim | tt_temp_27_sample_2 | 26.7 | cold: 327 s, 421 us, 377 it/us, 105 tp/us; hot: 291 s, 422 us, 360 it/us, 105 tp/us; search: 983 s, 1771 us, 373 it/us, 105 tp/us |
+| brovik | trim | tt_temp_27_sample_3 | 25.3 | cold: 337 s, 452 us, 386 it/us, 106 tp/us; hot: 307 s, 391 us, 362 it/us, 105 tp/us; search: 872 s, 1527 us, 382 it/us, 106 tp/us |
+| brovik | trim | tt_temp_27_sample_4 | 26.8 | cold: 356 s, 452 us, 386 it/us, 106 tp/us; hot: 327 s, 391 us, 366 it/us, 105 tp/us; search: 927 s, 1558 us, 383 it/us, 106 tp/us |
+| brovik | trim | tt_temp_27_sample_5 | 27.5 | cold: 278 s, 421 us, 375 it/us, 105 tp/us; hot: 305 s, 452 us, 362 it/us, 104 tp/us; search: 1065 s, 1802 us, 370 it/us, 105 tp/us |
+| ring_pair | coupling | fast | 0.0 |  |
+| ring_pair | coupling | slow | 0.0 |  |
+| ring_pair | coupling | tt | 0.0 |  |
+| ring_pair | pair | fast | 1.5 | deck: 88 s, 478 us, 556 it/us, 139 tp/us |
+| ring_pair | pair | slow | 1.6 | deck: 93 s, 588 us, 495 it/us, 130 tp/us |
+| ring_pair | pair | tt | 1.7 | deck: 103 s, 528 us, 552 it/us, 141 tp/us |
+
+In all, the ngspice runs of the two configurations counted 470 CPU-minutes, and the planted divider fault's three loop runs 7 more, about 477 against the 320 of the budget. The trim bench took 401.5 of them: a sample counted 25.2 to 27.5 CPU-minutes at tt, 27.3 to 30.3 at slow and 22.9 to 26.8 at fast, against 15 at tt and 20 for any run. The same decks in the clean-clone run of ba01f2d earlier that day (whose only failure was the loop bench, below) counted about 30% less, for example the sweep 743 s against 1,080 s, convert at tt 216 s against 321 s and the trim bench about 326 CPU-minutes, so the machine ran slower during this run; that earlier run took 3,014 s of wall time. Alone, a tt sample counted 17.6 to 19.2 CPU-minutes (section CPU of a trim sample at tt).
+
+Three recorded attempts brought the cost down without reaching the budget: fewer devices in the blocks that do not switch (96 MOS to 63; section Fewer devices where nothing switches), reltol 1e-3 with wire estimates on the floating switch nodes, which halved the iterations and removed the second tries of stopped trim transients (sections Solver stops at the clock edges and Solver settings on the final design), and the sweep cut to nine coarse points with the fine points in a bench of their own. From 791 CPU-minutes and 8,057 s of wall time (the run of a224a3c) the sign-off went to 477 CPU-minutes and 3,544 s. The figure reached stays in the pending list. What is left is the measurement's length: a trim sample simulates 1.5 to 1.8 ms in its search and 0.36 to 0.51 ms in each drift run, at about 380 Newton iterations a microsecond, set by the rings' edges. Measuring the drift runs at zero field only would save about 40% of their CPU; it changes how the drift is scaled and has not been run through a sign-off.
+
+Time-outs against these runs: a trim sample took at most about 25 minutes of wall time here (240 allowed), the sweep 18 (120), fine 11 (60), start-up 7 (50), convert 6 (40), the pair bench 2 (15), and the other decks less than 4 (30, the default). Each time-out is at least three times the wall time that its bench took with eight runs at once, which is no less than its unloaded wall time.
+
+### The loop bench lost its common-mode tolerance
+
+The settling include now reads its common-mode tolerance (1 mV, 0.5 mV for the harmonic and ripple benches) from the window settings, and the loop bench includes the settling rule without them. In the clean-clone `.ci/run` of ba01f2d (2026-12-24) the loop bench gave no value at any corner ('the common mode had not settled after 40 reference cycles', each check warning that cm_tol did not exist), so the phase-margin row and the planted divider fault, which is caught on that row, failed. The loop bench now sets the tolerance itself (1 mV); at tt it gave a phase margin of 90.0 deg (`signoff sim`, 2026-12-24, schematic).
+
 ## Runs not made
 
 The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around every field where a ring crosses a multiple of 32.768 kHz, at tt, slow and fast) has not been run. Each ring moves about 0.6 kHz/mT, so it crosses four or five harmonics over ±120 mT, and with both rings a corner needs about 240 measurements (25 steps at each of nine or ten crossings), many hours of CPU. No result of it exists yet, and the hazard stays open in the pending list.
 
 ## Open failures
 
-**Trim runs stop at the bias reference.** In the sign-off run of 2026-12-22 (schematic), fast samples 1, 3, 4 and 5 stopped in the search at 27 C with 'timestep too small' at 1.42, 1.19, 0.43 and 1.30 ms, and tt sample 4 stopped at 0.38 ms of its -40 C run, each at the bench's reference mirror node. The mirror was replaced by a source with 1 GOhm and 2 pF, and five runs still stopped at ibias in the sign-off runs of 30a92c8 and 0fcd453. See 'Trim runs that stop at a clock edge' for what was found and the second try.
+**Trim runs stop at the bias reference.** In the sign-off run of 2026-12-22 (schematic), fast samples 1, 3, 4 and 5 stopped in the search at 27 C with 'timestep too small' at 1.42, 1.19, 0.43 and 1.30 ms, and tt sample 4 stopped at 0.38 ms of its -40 C run, each at the bench's reference mirror node. The mirror was replaced by a source with 1 GOhm and 2 pF, and five runs still stopped at ibias in the sign-off runs of 30a92c8 and 0fcd453. See 'Trim runs that stop at a clock edge' for what was found and the second try. The cause was the floating switch nodes (section Solver stops at the clock edges); with their wire estimates no trim transient of the sign-off run of 487b496 stopped, at reltol 1e-3.
 
 **The drift window is sized at zero field.** Slow sample 1 at -40 C failed its own 100-period rule at +120 mT (ring B gave 99 periods), because the number of reference cycles in a window is set once from the first settled cycle at zero field, where ring B is faster. The window must be sized for the slower ring at full field. The drift windows now run whole reference cycles until the slower ring has its periods.
 
