@@ -99,7 +99,7 @@ def run(path, log):
 
 def parse_search(text):
     """(trials as (offset-binary code, hertz), (final code, untrimmed hertz, trimmed hertz, hertz at +120 mT),
-    hertz at +1 mT and the final code)."""
+    hertz at +1 mT at the final code)."""
     trials = [(int(round(float(code))), float(diff))
               for code, diff in re.findall(rf"(?m)^trial ({NUMBER}) ({NUMBER})\s*$", text)]
     results = re.findall(rf"(?m)^result ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)

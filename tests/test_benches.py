@@ -59,6 +59,15 @@ class Rig:
         shutil.rmtree(self.folder, ignore_errors=True)
 
 
+def bench_values(bench, header_lines=()):
+    """The figures that one bench deck prints on a fresh rig, with the rig removed afterwards."""
+    rig = Rig(header_lines)
+    try:
+        return rig.values(bench)
+    finally:
+        rig.close()
+
+
 class FrequencyWindow(unittest.TestCase):
     def test_known_pulses(self):
         done = subprocess.run(["ngspice", "-b", "freq_known.sp"], cwd=CASES, stdout=subprocess.PIPE,
@@ -105,22 +114,14 @@ class ConvertBench(unittest.TestCase):
 class SupplyBench(unittest.TestCase):
     def test_runs_on_the_shared_window(self):
         # the deck must define every setting that the shared settling and window files read
-        rig = Rig()
-        try:
-            found = rig.values("supply")
-        finally:
-            rig.close()
+        found = bench_values("supply")
         self.assertIn("iavdd_ua", found)
         self.assertAlmostEqual(found["fa"] - found["fb"], difference(0), delta=2.0)
 
 
 class SweepBench(unittest.TestCase):
     def test_nonlinearity(self):
-        rig = Rig()
-        try:
-            found = rig.values("sweep")
-        finally:
-            rig.close()
+        found = bench_values("sweep")
         fields = [-120, -90, -60, -30, 0, 30, 60, 90, 120]
         diffs = [difference(field) for field in fields]
         slope, offset = line_fit(fields, diffs)
@@ -131,11 +132,7 @@ class SweepBench(unittest.TestCase):
 
 class FineBench(unittest.TestCase):
     def test_fine_slope(self):
-        rig = Rig()
-        try:
-            found = rig.values("fine")
-        finally:
-            rig.close()
+        found = bench_values("fine")
         slope = (difference(120) - difference(0)) / 120
         zero = -difference(0) / slope
         self.assertAlmostEqual(found["zero_mt"], zero, delta=0.01)
@@ -144,11 +141,7 @@ class FineBench(unittest.TestCase):
         self.assertAlmostEqual(found["fine_slope_ratio"], fine / slope, delta=0.005)
 
     def test_pulled_pair_reads_a_low_slope(self):
-        rig = Rig([".param fake_pull_hz=2500 fake_pull=0.3"])
-        try:
-            found = rig.values("fine")
-        finally:
-            rig.close()
+        found = bench_values("fine", [".param fake_pull_hz=2500 fake_pull=0.3"])
         self.assertLess(found["fine_slope_ratio"], 0.9)
 
 
