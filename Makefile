@@ -55,12 +55,23 @@ sweep: netlists layout
 	signoff sim signoff/brovik.toml sweep --corner tt
 
 # recorded in the design notes, outside CI because of their cost
-.PHONY: ripple harmonics
+.PHONY: ripple harmonics crossings
+JOBS ?= $(shell nproc)
 ripple: netlists layout
 	signoff sim signoff/brovik.toml ripple --corner slow
 
+# one run a crossing, numbered from the lowest harmonic with ring a first; six lie within 60 mT at tt
+HARMONIC_CROSSINGS ?= 1,2,3,4,5,6
 harmonics: netlists layout
-	signoff sim signoff/brovik.toml harmonics --corner tt
+	signoff sim signoff/brovik.toml harmonics --corner tt --at crossing_index=$(HARMONIC_CROSSINGS) -j $(JOBS)
+
+# each block's shortest bench where the specification's ranges cross
+CROSSINGS := ss_cold,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+crossings: netlists layout
+	signoff sim benches/crossings/brovik.toml loop dac noise convert startup --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings/brovik
+	signoff sim benches/crossings/brovik.toml supply --corner tt_wcs,tt_bcs -j $(JOBS) --out build/crossings/supply
+	signoff sim benches/crossings/ring_pair.toml pair --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/ring_pair
 
 # offset of one mismatch sample split by source, outside CI because of its cost (SEED, TEMP)
 .PHONY: offset-split

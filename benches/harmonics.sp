@@ -4,67 +4,127 @@ brovik harmonics: 0.5 mT steps over +-2 mT around each field within +-60 mT wher
 .csparam dvdd_level={dvdd}
 .csparam t_enable={t_en}
 
+* crossing_index picks one crossing, counted from the lowest harmonic with ring a first, so that runs can share them; 0 sweeps all
+.param crossing_index=0
+.csparam pick={crossing_index}
+
 .control
 save v(ring_a) v(ring_b) v(xdut.cmfb_ctl)
 .include lib/window.inc
 let step_settle = 2 * tref
-* the first window is at full field, so the start-up settling must reach 0.5 mV a cycle
 let cm_tol = 0.5m
 
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
 tran 10n 1
 
-* each ring's tuning from -120 and +120 mT
+* each ring's quadratic through zero, -120 and +120 mT, so a crossing is placed within a fraction of a step
+.include lib/measure.inc
+let zero_a = fa
+let zero_b = fb
 alter v.xdut.xmag.vfield dc = -120
 .include lib/measure.inc
-let fa_low = fa
-let fb_low = fb
+let low_a = fa
+let low_b = fb
 alter v.xdut.xmag.vfield dc = 120
 .include lib/measure.inc
-let slope_a = (fa - fa_low) / 240
-let slope_b = (fb - fb_low) / 240
-let centre_a = (fa + fa_low) / 2
-let centre_b = (fb + fb_low) / 2
+let high_a = fa
+let high_b = fb
+let sensitivity = ((high_a - high_b) - (low_a - low_b)) / 240
+foreach ring a b
+  let linear_$ring = (high_$ring - low_$ring) / 240
+  let square_$ring = (high_$ring + low_$ring - 2 * zero_$ring) / (2 * 120 ^ 2)
+end
+print zero_a zero_b low_a low_b high_a high_b sensitivity
 
-* crossings of either ring within reach_mt, each swept over +-span_mt
+* crossings within reach_mt, each swept over +-span_mt
 let reach_mt = 60
 let span_mt = 2
 let step_mt = 0.5
 let steps = 2 * span_mt / step_mt + 1
+let fields = vector(steps)
+let diffs = vector(steps)
+let found = 0
+let swept = 0
 let worst_flat_mt = 0
-let harmonic = floor((centre_a - 130e3) / 32768)
-while harmonic * 32768 < centre_a + 130e3
+let worst_residual_mt = 0
+let least_slope_ratio = 2
+let most_slope_ratio = 0
+let lowest = low_a
+if high_b < lowest
+  let lowest = high_b
+end
+let highest = high_a
+if low_b > highest
+  let highest = low_b
+end
+let harmonic = floor(lowest / 32768)
+while harmonic * 32768 < highest
   foreach ring a b
     let target = harmonic * 32768
-    let crossing = (target - centre_$ring) / slope_$ring
-    if abs(crossing) < reach_mt
-      let step = 0
-      let flat = 0
-* the jump to a crossing waits two reference cycles, the 0.5 mT steps 20 us
-      let step_settle = 2 * tref
-      while step < steps
-        let field = crossing - span_mt + step_mt * step
-        alter v.xdut.xmag.vfield dc = $&field
-.include lib/measure.inc
-        let step_settle = 20u
-        let diff = fa - fb
-        let f_ring = f$ring
-        echo point ring $ring harmonic $&harmonic field $&field f $&f_ring diff $&diff
-        if abs(f$ring - target) < 0.05 * abs(slope_$ring)
-          let flat = flat + step_mt
-        end
-        let step = step + 1
+    let offset = target - zero_$ring
+    let root = linear_$ring ^ 2 + 4 * square_$ring * offset
+    let crossing = 1000
+    if root >= 0
+      if linear_$ring > 0
+        let crossing = 2 * offset / (linear_$ring + sqrt(root))
+      else
+        let crossing = 2 * offset / (linear_$ring - sqrt(root))
       end
-      echo crossing ring $ring harmonic $&harmonic at $&crossing mT, flat over $&flat mT
-      if flat > worst_flat_mt
-        let worst_flat_mt = flat
+    end
+    if abs(crossing) < reach_mt
+      let found = found + 1
+      if (pick = 0) | (pick = found)
+        let swept = swept + 1
+        let step = 0
+        let flat = 0
+* the jump to a crossing waits two reference cycles, the 0.5 mT steps 20 us
+        let step_settle = 2 * tref
+        while step < steps
+          let field = crossing - span_mt + step_mt * step
+          alter v.xdut.xmag.vfield dc = $&field
+.include lib/measure.inc
+          let step_settle = 20u
+          let diff = fa - fb
+          let f_ring = f$ring
+          let fields[step] = field
+          let diffs[step] = diff
+          echo point ring $ring harmonic $&harmonic field $&field f $&f_ring diff $&diff
+          if abs(f$ring - target) < 0.05 * abs(linear_$ring)
+            let flat = flat + step_mt
+          end
+          let step = step + 1
+        end
+
+* a ring held at the harmonic bends f_a - f_b away from its own straight line
+        let centre = mean(fields)
+        let slope = mean((fields - centre) * (diffs - mean(diffs))) / mean((fields - centre) ^ 2)
+        let residual = diffs - mean(diffs) - slope * (fields - centre)
+        let residual_mt = vecmax(abs(residual)) / sensitivity
+        let slope_ratio = slope / sensitivity
+        echo crossing ring $ring harmonic $&harmonic at $&crossing mT, flat over $&flat mT, slope $&slope_ratio of the sensitivity, largest residual $&residual_mt mT
+        if flat > worst_flat_mt
+          let worst_flat_mt = flat
+        end
+        if residual_mt > worst_residual_mt
+          let worst_residual_mt = residual_mt
+        end
+        if slope_ratio < least_slope_ratio
+          let least_slope_ratio = slope_ratio
+        end
+        if slope_ratio > most_slope_ratio
+          let most_slope_ratio = slope_ratio
+        end
       end
     end
   end
   let harmonic = harmonic + 1
 end
-print worst_flat_mt
+if swept = 0
+  echo Error: no crossing numbered $&pick among the $&found within $&reach_mt mT
+  quit 1
+end
+print found swept worst_flat_mt worst_residual_mt least_slope_ratio most_slope_ratio
 rusage traniter tranpoints accept rejected trantime
 .endc
 .end

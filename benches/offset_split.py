@@ -226,7 +226,8 @@ def main():
     control = shares["all"]["output_cm"]
     start, stop = 100e-6, 300e-6
     not_rings = [name for name in drawn if group_of(name) != "rings"]
-    ring_cases = {"rings": not_rings}
+    # the nominal pair shows the systematic part that the drawn core leaves
+    ring_cases = {"rings": not_rings, "ring_nominal": list(drawn)}
     if args.ring_parts:
         parts = {name: ring_part(name, nominal[name]) for name in drawn if group_of(name) == "rings"}
         for part in RING_PARTS:
@@ -250,12 +251,14 @@ def main():
 
     rows = [(group, shares[group]["offset_mt"]) for group in list(GROUPS)[:-1] + ["else"]]
     rows += [(case, hz / sensitivity) for case, hz in ring_hz.items()]
-    lines = [f"Sample {args.seed} at tt, {args.temp:g} C, schematic, from {folder.relative_to(ROOT)}", "",
+    lines = [f"Sample {args.seed} at tt, {args.temp:g} C, extracted ring pair and schematic blocks, from {folder.relative_to(ROOT)}", "",
              "| Source | Offset (mT) |", "|---|---|"]
     lines += [f"| {name} | {value:+.3f} |" for name, value in rows]
     total = sum(value for name, value in rows if not name.startswith("ring_"))
     lines += ["", f"Sum of the shares: {total:+.3f} mT. Amplifier with every source at once: "
               f"{shares['all']['offset_mt']:+.3f} mT, with none: {shares['none']['offset_mt']:+.3f} mT.",
+              f"Systematic part, no mismatch anywhere: amplifier {shares['none']['offset_mt']:+.3f} mT, "
+              f"rings {ring_hz['ring_nominal'] / sensitivity:+.3f} mT.",
               f"Sensitivity for the ring share: {sensitivity / 1000:.4f} kHz/mT (ring tuning {tuning / 1e6:.4f} MHz/V "
               f"times {1000 * shares['all']['volt_per_mt']:.4f} mV/mT), rings at {control:.4f} V.",
               f"Largest change of the zero-field output over the last settling cycle: "

@@ -45,7 +45,8 @@ foreach field 120 (-120)
 
 * windows of exactly enough time for 100 periods of the slower ring, at sixteen start phases
   let diffs = vector(phases) * 0
-  let nedge = min_periods + 1
+* one edge more than the window needs, since count.inc drops an edge that meas places between win_start and the next sample
+  let nedge = min_periods + 2
   let k = 0
   while k < phases
     let win_start = t_first + k * tref / phases
@@ -62,7 +63,8 @@ foreach field 120 (-120)
     let k = k + 1
   end
   let spread[side] = vecmax(abs(diffs - whole[side]))
-  echo field $field whole $&whole[side] phases $&diffs
+  let whole_now = whole[side]
+  echo field $field whole $&whole_now phases $&diffs
   let side = side + 1
 end
 

@@ -43,8 +43,8 @@ Plan and delay cell
    * - R6
      - The harmonic-lock check looked near zero field, where no ring comes within 14 kHz of a multiple of 32.768 kHz.
      - moderate
-     - The crossing fields are computed at each corner from the measured f0 and tuning, and a 0.25 mT sweep over ±3 mT around each is a recorded make target.
-     - make target harmonics (outside CI), sweep bench fine points at tt for pulling
+     - The crossing fields are computed from each ring's measured frequency at zero, -120 and +120 mT, and 0.5 mT steps over ±2 mT around each crossing within ±60 mT at tt are a recorded make target.
+     - make target harmonics (outside CI): six crossings at tt, no flat step, every crossing within 0.026 mT of its own straight line (the design notes, section Reference harmonics); fine bench at tt for pulling
    * - R7
      - With en falling mid-window the counter kept pulsing valid with stale codes, and resumed from frozen counts.
      - moderate
@@ -54,7 +54,7 @@ Plan and delay cell
      - The drift budget used too small a temperature law and left out the correction's own drift, reaching 10.6 mT linear at 3 sigma.
      - moderate
      - MAGFET halves of at least 900 um2, top sources of at least 1800 um2, gm R_deg of at least 20.
-     - trim bench drift figure (drift row, 5 samples at three corners)
+     - trim bench drift figure (drift row, 5 samples at three corners); offset split by source of tt sample 2 at -40, 27 and 85 C (``make offset-split``, 2026-12-24, the design notes, section Untrimmed offset by source)
    * - R9
      - The tester trim that reads the code can reject a trial within two counts of zero and end a further LSB away.
      - moderate
@@ -170,15 +170,15 @@ The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/
    * - L6, start-up window
      - Windows were sized at zero field, where ring B at slow is faster than at +120 mT. In the sign-off run of 2026-12-22 (schematic) the trim drift window of slow sample 1 at -40 C gave only 99 periods of ring B at +120 mT.
      - The start-up bench sizes its sliding windows from the slower ring in its last cycle at +120 mT and runs 24 cycles instead of 30. The drift windows run whole reference cycles until the slower ring has its periods (commit ab6d637).
-     - Start-up bench at slow in the sign-off run of fac9045 (schematic, 20 fF wire estimates): 335.7 us. The bench fails a last window with fewer than 100 periods of either ring.
+     - Start-up bench at slow in the sign-off run of fac9045 (schematic, 20 fF wire estimates): 335.7 us. The bench fails a last window with fewer than 100 periods of either ring. Start-up bench at slow in the sign-off run of 487b496 (extracted pair): 244.1 us, and at the six corner crossings (``make crossings``, 2026-12-24): 183.1 to 213.6 us.
    * - L6, resolution
      - The noise bench left out the rings' control sources. The sign-off run of 95c32ba (schematic) gave 55.1, 53.6 and 55.3 uT in 10 Hz at tt, slow and fast from the amplifier alone.
      - The noise bench adds the ring control sources, gate-referred from .noise of one stage's source (commit 30a92c8). A noise run at tt after the change gave 55.1 uT from the amplifier and 19.8 uT from the rings, 58.6 uT in all (estimate, schematic).
-     - Noise bench in the sign-off run of fac9045 (schematic): 59.5 uT, an estimate. The stretch row (below 20 uT) is not met.
+     - Noise bench in the sign-off run of fac9045 (schematic): 59.5 uT, an estimate. Noise bench in the sign-off run of 487b496: 55.1, 53.3 and 55.5 uT from the amplifier and 19.9, 18.0 and 21.7 uT from the ring control sources, 58.6, 56.2 and 59.5 uT in all at tt, slow and fast, and 56.3 to 59.6 uT at the six corner crossings (``make crossings``, 2026-12-24), each an estimate from .noise. The rings' NMOS loads and the CMFB's sampled noise are not in the estimate. The stretch row (below 20 uT) is not met.
    * - L6, shifter wiring
      - The out node of each ring drives its shifter through wiring outside the matched core, where a difference in load between the rings becomes offset.
      - Both ring shifters are drawn inside ring_pair, each at the end of its ring's row on a dvdd well of its own, and every converter bench simulates the extracted pair (commit dd7ec05).
-     - ring_pair in the sign-off run of a224a3c (extracted): DRC 0, LVS match with the shifters, pair square-law residue at most 0.134 %FS, coupling 0 fF, SIGNOFF PASS.
+     - ring_pair in the sign-off run of a224a3c (extracted): DRC 0, LVS match with the shifters, pair square-law residue at most 0.134 %FS, coupling 0 fF, SIGNOFF PASS. The same in the sign-off run of 487b496. At the six corner crossings (``make crossings``, 2026-12-24) the nominal converter's zero-field offset was -0.007 to +0.043 mT.
    * - L6, ibias while en is low
      - While en is low the bias shunts ibias to vss, so the integrator's 1 uA keeps flowing unless the integrator gates it.
      - To be stated in the datasheet.
@@ -216,7 +216,7 @@ The findings C1 to C5 of the review of the corners attempt, with the runs of 202
    * - C4, moderate (sensitivity and model rows)
      - Checks at zero field cannot guard full-field figures; a ripple check near zero passes a window error 240 times larger at full field.
      - The solver setting was judged at zero field and at +120 mT at slow. The CMFB's refresh kicks the differential output by about 7 mV once a cycle at full field, so windows stay whole reference cycles and settling after a step is a fixed time (the design notes, section The CMFB kicks the differential output once a cycle). The convert, sweep, fine and trim benches measure a zero-field window before their first full-field one; the start-up bench times the start-up itself at +120 mT.
-     - Convert bench at slow: zero-field difference within 0.0016 mT and +120 mT difference 0.35% low against the reference. The ripple bench at ±120 mT at slow has not been run, so windows of any length are not taken.
+     - Convert bench at slow: zero-field difference within 0.0016 mT and +120 mT difference 0.35% low against the reference. The ripple bench at ±120 mT at slow (``make ripple``, 2026-12-24): windows of 101 periods at sixteen phases moved f_a - f_b by up to 0.20 mT from the whole-cycle value, over the 0.05 mT that windows of any length need, so windows stay whole reference cycles.
    * - C5, moderate (offset and pulling rows)
      - A coupling of 0.05 fF allows a lock range of ±0.1 mT, and a lock test at half the sensitivity passes lock ranges up to 0.25 mT.
      - The trim bench's lock test asks a 1 mT step at the final code to move f_a - f_b by at least 0.8 of the sensitivity, and fails a trial within 1 Hz of zero. The fine points about zero are a bench of their own (fine). The coupling bound of 0.025 fF belongs to the layout issue; the extracted coupling is 0 fF.

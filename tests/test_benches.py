@@ -145,6 +145,65 @@ class FineBench(unittest.TestCase):
         self.assertLess(found["fine_slope_ratio"], 0.9)
 
 
+class RippleBench(unittest.TestCase):
+    def test_steady_rings_read_no_ripple(self):
+        found = bench_values("ripple")
+        self.assertAlmostEqual(found["sensitivity_hz_per_mt"], 1600, delta=2)
+        self.assertLess(found["ripple_mt"], 0.005)
+
+    def test_reference_ripple_is_seen(self):
+        # 1% at 32.768 kHz on both rings; a window of 101 periods of the slower ring spans 3.6 reference cycles, so
+        # its mean keeps up to 8% of the ripple, about 170 Hz of the 205 kHz difference at +120 mT or 0.1 mT, and a
+        # little more because each ring is timed between its own first and last edges
+        found = bench_values("ripple", [".param fake_ripple=0.01"])
+        self.assertGreater(found["ripple_mt"], 0.07)
+        self.assertLess(found["ripple_mt"], 0.2)
+
+def harmonics_values(header_lines, crossing):
+    """The harmonics deck on the stand-in, sweeping only the crossing numbered crossing."""
+    rig = Rig(header_lines)
+    try:
+        deck = rig.folder / "benches/harmonics.sp"
+        text = deck.read_text()
+        if ".param crossing_index=0\n" not in text:
+            raise AssertionError("the harmonics deck no longer defaults to crossing_index=0")
+        deck.write_text(text.replace(".param crossing_index=0\n", f".param crossing_index={crossing}\n"))
+        code, output = rig.deck("harmonics")
+        return code, output, {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.e]+)\s*$", output)}
+    finally:
+        rig.close()
+
+
+class HarmonicsBench(unittest.TestCase):
+    # the stand-in's ring a, 1 MHz + 800 Hz/mT x (field + 7.3 mT) + 1 Hz/mT2 x field^2, meets 30 x 32.768 kHz here,
+    # the second of six crossings within 60 mT (ring b at 29 x 32.768 kHz comes first)
+    CROSSING_MT = (-800 + (800 ** 2 - 4 * (800 * 7.3 + 1e6 - 30 * 32768)) ** 0.5) / 2
+
+    def test_free_ring_is_straight(self):
+        code, output, found = harmonics_values([], 2)
+        self.assertEqual(code, 0, output[-2000:])
+        self.assertEqual(found["found"], 6)
+        self.assertEqual(found["swept"], 1)
+        match = re.search(r"crossing ring a harmonic 30 at (\S+) mT", output)
+        self.assertIsNotNone(match, output[-2000:])
+        self.assertAlmostEqual(float(match[1]), self.CROSSING_MT, delta=0.02)
+        # local slope 1,600 + 0.2 Hz/mT2 x field against the chord's 1,600
+        self.assertAlmostEqual(found["least_slope_ratio"], 1 + 0.2 * self.CROSSING_MT / 1600, delta=0.002)
+        self.assertLess(found["worst_residual_mt"], 0.02)
+
+    def test_held_ring_bends_the_difference(self):
+        # ring a held at the harmonic over +-1,200 Hz, so +-1.5 mT of field
+        code, output, found = harmonics_values([".param fake_harmonic_hz=1200"], 2)
+        self.assertEqual(code, 0, output[-2000:])
+        self.assertGreater(found["worst_flat_mt"], 2.0)
+        self.assertGreater(found["worst_residual_mt"], 0.2)
+        self.assertLess(found["least_slope_ratio"], 0.8)
+
+    def test_missing_crossing_fails(self):
+        code, output, found = harmonics_values([], 9)
+        self.assertTrue(code != 0 or re.search(r"(?m)^\s*Error", output))
+        self.assertNotIn("worst_residual_mt", found)
+
 def run_trim(header_lines):
     rig = Rig(header_lines)
     try:

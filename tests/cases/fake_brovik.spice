@@ -14,12 +14,17 @@ bcode code vss v = (v(trim0) > 0.5*v(avdd) ? 1 : 0) + 2*(v(trim1) > 0.5*v(avdd) 
 + + 16*(v(trim4) > 0.5*v(avdd) ? 1 : 0) + 32*(v(trim5) > 0.5*v(avdd) ? 1 : 0)
 + + 64*(v(trim6) > 0.5*v(avdd) ? 1 : 0) - 128*(v(trim7) > 0.5*v(avdd) ? 1 : 0)
 bfield equivalent vss v = v(fld) + fake_offset_mt + fake_tempco * (temper - 27)
-bpa vss pa i = 1e6 + fake_tuning * v(equivalent) + 0.5 * fake_lsb_hz * v(code) + fake_square * v(fld) * v(fld)
-* ring b copies ring a's expression inside the lock range, and is drawn a fraction toward it inside the pull range
+bfa free_a vss v = 1e6 + fake_tuning * v(equivalent) + 0.5 * fake_lsb_hz * v(code) + fake_square * v(fld) * v(fld)
+* ring a is held at the nearest multiple of 32.768 kHz inside the harmonic lock range
+bharmonic nearest vss v = 32768 * floor(v(free_a) / 32768 + 0.5)
+bpa vss pa i = (abs(v(free_a) - v(nearest)) < fake_harmonic_hz ? v(nearest) : v(free_a)) * v(ripple)
+* ring b copies ring a's free expression inside the lock range, and is drawn a fraction toward it inside the pull range
 bdiff pair vss v = 2 * fake_tuning * v(equivalent) + fake_lsb_hz * v(code) + 0.1 * fake_square * v(fld) * v(fld)
 bpb vss pb i = (abs(v(pair)) < fake_lock_hz ? 1e6 + fake_tuning * v(equivalent) + 0.5 * fake_lsb_hz * v(code) + fake_square * v(fld) * v(fld)
 + : 1e6 - fake_tuning * v(equivalent) - 0.5 * fake_lsb_hz * v(code) + 0.9 * fake_square * v(fld) * v(fld)
-+ + (abs(v(pair)) < fake_pull_hz ? fake_pull * v(pair) : 0)) * (1 - fake_stop_b)
++ + (abs(v(pair)) < fake_pull_hz ? fake_pull * v(pair) : 0)) * (1 - fake_stop_b) * v(ripple)
+* both rings move together by fake_ripple at the reference frequency, as the CMFB refresh moves them
+bripple ripple vss v = 1 + fake_ripple * sin(2 * pi * 32768 * time)
 cpa pa vss 1
 cpb pb vss 1
 bra ring_a vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pa))))

@@ -69,7 +69,18 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 
 The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the reference-harmonic sweep, the planted model and logic faults, and the datasheet.
+That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted model and logic faults, and the datasheet.
+
+### Outside the sign-off
+
+These runs are make targets whose results the design notes record (section Corners closed), each on the extracted ring pair and the other blocks' schematics:
+
+| Target | What it runs | Result (2026-12-24) |
+|---|---|---|
+| `make crossings` | each block's shortest bench at ss with typical passives and -40 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, ss with bcs and ff with wcs passives | every row met: sensitivity 1.511 to 1.683 kHz/mT, phase margin 85.9 to 96.7 deg, start-up 183.1 to 213.6 us, pair residue at most 0.077 %FS |
+| `make harmonics` | f_a - f_b at 0.5 mT steps over ±2 mT around each field within ±60 mT where a ring meets a multiple of 32.768 kHz, at tt | six crossings, no flat step, each within 0.026 mT of its own line |
+| `make offset-split` | one mismatch sample's untrimmed offset split by source (SEED, TEMP) | samples 1 and 2 at tt: shares add up to the trim bench's untrimmed offsets within 0.04 mT, no systematic part, the rings' NMOS loads the largest share |
+| `make ripple` | f_a - f_b over windows of any phase at ±120 mT at slow | windows of any phase move the difference by up to 0.20 mT, so windows stay whole reference cycles |
 
 ## Use
 
@@ -82,6 +93,8 @@ The main job, the whole converter swept over ±120 mT at the typical corner:
 The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the converter and `signoff/ring_pair.toml` for the drawn core, then the open items and the measurement tests):
 
     make test
+
+The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`.
 
 ## Documents
 

@@ -177,33 +177,6 @@ Zero-field f_a - f_b of the nominal converter at tt over two windows of at least
 
 On the schematic the sign-off settings read 0.08 and 0.05 mT above the reference, at the edge of the 0.05 mT that a looser setting may move. Reltol 1e-3 took 40% fewer iterations and read no further from the reference, but it stopped with 'timestep too small' at ibias in every trim deck tried (tt and fast samples, within 50 to 400 us), and a 5 ns cap did not clear it, so it was not taken. Looser abstol and vntol saved nothing. `bypass=1` gave the same iterations and CPU on a 120 us deck, so ngspice does not bypass the OSDI devices. With the extracted pair the sign-off settings read within 1.1 Hz (0.001 mT) of the reference and cost 16% fewer iterations than the schematic with its wire estimates. Why the schematic reads further from its reference was not found.
 
-### Crossings, outside CI (schematic, 30a92c8, each block's shortest bench, `signoff sim`)
-
-- dac at every crossing: steps 0.86 to 1.02 LSB.
-- loop at every crossing: phase margin 84.1 to 96.5 degrees.
-- convert at fast and hot at 3.0 V (ff, 85 C), at ss devices with bcs passives and at ff devices with wcs passives: 1.503 to 1.606 kHz/mT, even order at most 0.110 %FS.
-- supply at the tt crossings (rhigh and MIM at wcs and at bcs), on the corrected deck: 18.0 to 18.1 uA.
-- Not run at the crossings: sweep, start-up, trim and noise. Slow and cold (ss, 3.0 V, -40 C) is the slow corner itself.
-
-No block stopped working and no row was missed at a crossing, so no crossing was added to the sign-off.
-
-### Untrimmed offset by source (tt, sample 1, `make offset-split`, schematic, 30a92c8)
-
-Each source's mismatch alone, the others at nominal:
-
-| Source | mT |
-|---|---|
-| MAGFET | +1.06 |
-| input pair | -1.34 |
-| top sources, fixed part | -0.95 |
-| top sources, CMFB part | +2.69 |
-| null pair and ladder midscale | +1.30 |
-| rings (of which the NMOS diode and latch loads -4.50) | -4.41 |
-| sum | -1.66 |
-| whole, all at once | -1.76 |
-
-The nominal converter reads +0.08 mT, so there is almost no systematic part. The landing's mostly negative tt samples came from draws that the change of bench reference has since renumbered. The rings give the largest part: over six seeds their mismatch alone is 0.68% rms of frequency (about 3.5 mT, against 1.6 mT in the budget), mostly from the NMOS diode and latch loads (1 u/8 u and 1.2 u/8 u); four times their area would halve it, and this has not been applied. A split with the kit's mm_ok = 0 switch on a source moves the other draws and is not used.
-
 The clean-clone `.ci/run` of 0fcd453 took 5,641 s and ended SIGNOFF FAIL for brovik with 10 of 22 rows: pulling at 0.8725 of the sensitivity, and five trim runs stopped with 'timestep too small' at ibias (tt sample 2 at -40 C among them). The rail current passed. Its CPU by bench was not kept.
 
 ### CPU of the sign-off run of fac9045
@@ -383,9 +356,100 @@ Time-outs against these runs: a trim sample took at most about 25 minutes of wal
 
 The settling include now reads its common-mode tolerance (1 mV, 0.5 mV for the harmonic and ripple benches) from the window settings, and the loop bench includes the settling rule without them. In the clean-clone `.ci/run` of ba01f2d (2026-12-24) the loop bench gave no value at any corner ('the common mode had not settled after 40 reference cycles', each check warning that cm_tol did not exist), so the phase-margin row and the planted divider fault, which is caught on that row, failed. The loop bench now sets the tolerance itself (1 mV); at tt it gave a phase margin of 90.0 deg (`signoff sim`, 2026-12-24, schematic).
 
+## Corners closed
+
+These runs were made outside CI on 2026-12-24 on the circuits of 6d1e4fd, with the harmonic and ripple decks as committed beside these notes, with the ring pair extracted (capacitance only) and every other block on its schematic, through `signoff sim` with the sign-off's solver settings.
+
+### Crossings (`make crossings`)
+
+Each block's shortest bench ran once where the specification's ranges cross, with the corners of `benches/crossings/brovik.toml` and `benches/crossings/ring_pair.toml`. Slow and cold with typical passives is ss_cold; with wcs passives it is the slow corner, which the sign-off runs. The pair bench takes the control swing of the corner with the same devices.
+
+| Crossing | Devices, avdd, temperature | Passives | dvdd |
+|---|---|---|---|
+| ss_cold | ss, 3.0 V, -40 C | typical | 1.08 V |
+| ff_hot_low | ff, 3.0 V, 85 C | bcs | 1.08 V |
+| tt_wcs | tt, 3.3 V, 27 C | wcs | 1.2 V |
+| tt_bcs | tt, 3.3 V, 27 C | bcs | 1.2 V |
+| ss_bcs | ss, 3.0 V, -40 C | bcs | 1.08 V |
+| ff_wcs | ff, 3.6 V, 85 C | wcs | 1.32 V |
+
+| Bench (row) | ss_cold | ff_hot_low | tt_wcs | tt_bcs | ss_bcs | ff_wcs | Limit |
+|---|---|---|---|---|---|---|---|
+| convert, sensitivity (kHz/mT) | 1.669 | 1.511 | 1.567 | 1.590 | 1.683 | 1.519 | at least 1 |
+| convert, square-law residue (%FS) | 0.017 | 0.012 | 0.040 | 0.010 | 0.013 | 0.056 | at most 1 |
+| convert, zero-field offset of the nominal converter (mT) | -0.007 | +0.043 | -0.001 | -0.001 | -0.005 | +0.000 | |
+| convert, en_n polarity (flag) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| loop, phase margin (deg) | 85.9 | 96.7 | 88.6 | 92.8 | 88.8 | 92.2 | at least 55 |
+| loop, crossover and divider pole (kHz) | 17.4, 91.6 | 16.2, 156.2 | 14.5, 85.7 | 17.7, 140.2 | 19.4, 123.1 | 13.4, 95.4 | pole at least 3 times the crossover |
+| startup, settle time at +120 mT (us) | 213.6 | 183.1 | 213.6 | 183.1 | 183.1 | 213.6 | at most 500 |
+| supply, avdd current (uA) | | | 22.52 | 22.49 | | | at most 35 |
+| dac, largest and smallest step over 5 samples (LSB) | 1.29, 0.34 | 1.25, 0.25 | 1.30, 0.35 | 1.27, 0.29 | 1.28, 0.32 | 1.29, 0.33 | at most 2, at least 0 |
+| dac, sign (flag) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| noise, resolution estimate (uT) | 56.3 | 59.6 | 58.5 | 58.8 | 56.5 | 59.1 | stretch, at most 20 |
+| pair, square-law residue (%FS) | 0.034 | 0.044 | 0.011 | 0.028 | 0.077 | 0.030 | at most 1 |
+
+No block stopped working and no row was missed at a crossing, so no crossing was added to the sign-off. The ladder's LSB in millivolts follows rhigh (2.43 mV at ff_hot_low to 4.62 mV at tt_wcs), and the null pair's degeneration, also rhigh, takes that out of the correction; the trim LSB in millitesla was not run at the crossings, since the trim bench runs only at the three sign-off corners. The trim, sweep and fine benches were not run at the crossings. The first crossing runs, on the schematic of 30a92c8 with the earlier bias and CMFB, gave figures in the same ranges.
+
+### Reference harmonics (`make harmonics`)
+
+Each ring's frequency at zero, -120 and +120 mT gives a quadratic from which the deck places every field within ±60 mT where a ring meets a multiple of 32.768 kHz, and it then measures f_a - f_b at 0.5 mT steps over ±2 mT around each, one run a crossing (tt, six runs of 2.24 ms of simulated time, each about 1,100 s of CPU and 830k iterations). At tt the rings run at 821.35 kHz at zero field and move 794 Hz/mT each, so ring A meets the 24th, 25th and 26th harmonics and ring B the same ones at mirrored fields:
+
+| Ring, harmonic | Predicted (mT) | Found (mT) | Local slope over the sensitivity | Largest residual from the local line (mT) | Nearest point to the crossing, its ring off the harmonic |
+|---|---|---|---|---|---|
+| A, 24 (786.432 kHz) | -44.04 | -42.47 | 0.9999 | 0.026 | 0.07 mT away, -55 Hz |
+| B, 24 | +44.00 | +42.49 | 0.9979 | 0.024 | 0.01 mT away, -8 Hz |
+| A, 25 (819.200 kHz) | -2.71 | -0.99 | 0.9998 | 0.005 | 0.22 mT away, -205 Hz |
+| B, 25 | +2.71 | +1.02 | 1.0011 | 0.011 | 0.19 mT away, -167 Hz |
+| A, 26 (851.968 kHz) | +38.53 | +40.07 | 0.9991 | 0.015 | 0.04 mT away, -33 Hz |
+| B, 26 | -38.49 | -40.00 | 0.9978 | 0.018 | 0.01 mT away, -5 Hz |
+
+No flat step was found. Every crossing's nine points lie within 0.026 mT of their own straight line, with a slope within 0.3% of the sensitivity (1.588 kHz/mT). A ring held at a harmonic reads exactly that harmonic, and the point nearest each crossing read its ring's own slope times its distance from the crossing, so no lock is wider than about ±0.07 mT at four of the crossings and ±0.2 mT at the other two; a narrower lock would not show at 0.5 mT steps. The found crossings lie about 1.5 mT nearer zero than predicted, because both rings ran about 1.3 kHz (0.16%) slower in the stepped points than in the three windows at the start of the run. That shift is common to both rings and cancels in f_a - f_b. Note that the 25th harmonic lies within about 1 mT of zero field at tt, inside the trim range, where no lock was seen. The slow and fast corners were not swept.
+
+### Untrimmed offset by source (`make offset-split`)
+
+The split runs the amplifier with the rings unpowered, once with every device at its sample's draw, once with none, and once with each group of sources alone drawn and every other device put back to its nominal values with `alter`, and reads the zero-field output over a reference cycle against a 20 mT step. The rings run alone on ideal controls at the sample's output common mode, with the same groups by device kind. Each share is in millitesla at the sensitivity of that run (tt, sample numbers as the sign-off draws them).
+
+| Source | Sample 1, 27 C | Sample 2, -40 C | Sample 2, 27 C | Sample 2, 85 C |
+|---|---|---|---|---|
+| MAGFET | -3.107 | -1.958 | -1.598 | -1.297 |
+| input pair | +3.910 | +2.366 | +2.107 | +1.929 |
+| top sources, fixed part | +0.811 | +4.858 | +4.362 | +4.049 |
+| top sources, CMFB part | +1.761 | +1.790 | +1.554 | +1.440 |
+| null pair and ladder midscale | +0.161 | -0.333 | -0.359 | -0.336 |
+| other amplifier devices | -0.012 | -0.004 | -0.007 | +0.039 |
+| rings | -4.795 | +5.078 | +5.323 | +5.413 |
+| of which the NMOS diode and latch loads | -4.819 | +5.755 | +5.938 | +5.993 |
+| of which the controlled sources | -0.113 | -0.510 | -0.422 | -0.368 |
+| sum of the shares | -1.274 | +11.798 | +11.382 | +11.237 |
+| trim bench, untrimmed offset at tt (sign-off run of 487b496) | -1.277 | | +11.421 | |
+| nominal: amplifier, rings | -0.001, 0.000 | +0.001, 0.000 | -0.001, 0.000 | +0.045, 0.000 |
+
+The sums agree with the trim bench's untrimmed offsets of the same samples within 0.04 mT, so the shares add up. There is no systematic part: with no mismatch anywhere the amplifier reads -0.001 to +0.045 mT and the drawn pair 0.000 mT, and the nominal converter read -0.003 to +0.005 mT at tt, slow and fast in the sign-off run of 487b496 and at most 0.043 mT at the crossings. The five tt samples of that run (-1.3, +11.4, +7.0, +1.8 and -8.6 mT) have a mean of +2.1 mT with a standard error of 3.4 mT, so their spread is random, not one-sided; the first cut's samples (-15.8 to +2.1 mT) were other draws, since every device added or removed since then changes which draw each device takes. The largest random share is the rings' NMOS loads (1 by 8 um diodes and 1.2 by 8 um latch devices), 4.8 and 5.9 mT in these two samples against 1.6 mT for the whole ring pair in the offset budget. The trim range covers it (the trim cover row, 0.49 of the range at 3 sigma against 0.77), so the loads were not enlarged. From -40 to 85 C sample 2's untrimmed offset moves by 0.56 mT: the shares of the top sources, MAGFET and input pair each move by 0.4 to 0.8 mT and partly cancel.
+
+### Noise with the rings (L6)
+
+The noise bench gives the amplifier's noise from .noise at its operating point (the switched-capacitor CMFB held by a source at its charge-balance value), integrated from 0.1 to 10 Hz and referred to the field through the amplifier's transfer, and adds the rings' control sources: the gate-referred noise of one stage's controlled source from .noise, times sqrt(2/3) for three independent stages in each of two rings, over the same transfer. Both are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient. The rings' NMOS diode and latch loads, which give the largest share of the ring mismatch, and the CMFB's sampled noise are not in the estimate.
+
+| Corner (run) | Amplifier (uT) | Ring control sources (uT) | Resolution in 10 Hz (uT) |
+|---|---|---|---|
+| tt (sign-off run of 487b496) | 55.1 | 19.9 | 58.6 |
+| slow (sign-off run of 487b496) | 53.3 | 18.0 | 56.2 |
+| fast (sign-off run of 487b496) | 55.5 | 21.7 | 59.5 |
+| crossings above | 53.2 to 55.5 | 18.3 to 21.7 | 56.3 to 59.6 |
+
+The divider adds 0.2 to 0.35% of the output power. The stretch row (at most 20 uT) is not met and gates nothing.
+
+### Ripple of windows of any length (`make ripple`, C4)
+
+At the slow corner the deck measures f_a - f_b at +120 and -120 mT over whole reference cycles and over sixteen windows of 101 periods of the slower ring, each starting a sixteenth of a reference cycle later. The sixteen windows read up to 331 Hz from the whole-cycle value, 0.20 mT at 1.641 kHz/mT (412 s of CPU, 298k iterations), against the 0.05 mT that would allow windows of any length, and below the 0.5 mT estimated from the kick (section The CMFB kicks the differential output once a cycle). Windows therefore stay whole reference cycles.
+
+**The ripple deck counted one edge short.** Its first run stopped with 'fewer than 100 ring periods in the window, na = 131 nb = 100'. The deck ended each window at the 101st rising edge that meas finds after its start, but the counting include drops an edge that falls between win_start and the next time point, so the window held only 100 counted edges. The window now ends at the 102nd edge, and a stand-in test runs the deck on steady rings and on rings that move 1% at the reference frequency.
+
+**The harmonic deck read no frequency.** In its first run the crossing search read `f$ring_zero`, which ngspice parses as the variable `ring_zero`, so no crossing was found. The stored frequencies are now named `zero_a`, `zero_b` and so on, and three stand-in tests run the deck on a ring that crosses freely, one held at the harmonic over ±1.5 mT, and a crossing number that does not exist.
+
 ## Runs not made
 
-The reference-harmonic sweep (`make harmonics`: 0.25 mT steps over ±3 mT around every field where a ring crosses a multiple of 32.768 kHz, at tt, slow and fast) has not been run. Each ring moves about 0.6 kHz/mT, so it crosses four or five harmonics over ±120 mT, and with both rings a corner needs about 240 measurements (25 steps at each of nine or ten crossings), many hours of CPU. No result of it exists yet, and the hazard stays open in the pending list.
+The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings.
 
 ## Open failures
 
