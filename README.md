@@ -69,7 +69,7 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 
 The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted model and logic faults, and the datasheet.
+That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320, and the clean-clone run of 679c1f7 gave the same figures in 3,433 s and about 466 CPU-minutes; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted model and logic faults, and the datasheet.
 
 ### Outside the sign-off
 

@@ -352,6 +352,24 @@ Three recorded attempts brought the cost down without reaching the budget: fewer
 
 Time-outs against these runs: a trim sample took at most about 25 minutes of wall time here (240 allowed), the sweep 18 (120), fine 11 (60), start-up 7 (50), convert 6 (40), the pair bench 2 (15), and the other decks less than 4 (30, the default). Each time-out is at least three times the wall time that its bench took with eight runs at once, which is no less than its unloaded wall time.
 
+### CPU of the sign-off run of 679c1f7 (2026-12-24)
+
+The clean-clone `.ci/run` of 679c1f7 on 8 cores took 3,433 s (57.2 minutes), ended SIGNOFF OPEN for brovik (every failure on the pending list, the planted divider fault caught in 167 s) and SIGNOFF PASS for ring_pair, and printed the same figures as the run of 487b496, since no circuit or sign-off bench changed. Its ngspice runs counted 457.7 CPU-minutes by `rusage` and the fault's three loop runs 7.8 more, about 466 against the 320 of the budget:
+
+| Bench | CPU-minutes | Runs |
+|---|---|---|
+| trim | 395.6 | 15 samples, 23.4 to 28.6 at tt, 27.0 to 30.2 at slow, 23.1 to 26.0 at fast |
+| sweep | 15.5 | tt |
+| convert | 14.5 | tt, slow, fast, 4.7 to 4.9 each |
+| fine | 11.4 | tt |
+| loop | 8.2 | tt, slow, fast |
+| startup | 5.8 | slow |
+| pair (ring_pair) | 5.2 | tt, slow, fast |
+| supply | 1.6 | tt |
+| dac, noise, coupling | under 0.1 | DC, .noise and no simulation |
+
+Iterations and time points a simulated microsecond were those of the run of 487b496 within 1%. The bench time-outs stay as set against that run.
+
 ### The loop bench lost its common-mode tolerance
 
 The settling include now reads its common-mode tolerance (1 mV, 0.5 mV for the harmonic and ripple benches) from the window settings, and the loop bench includes the settling rule without them. In the clean-clone `.ci/run` of ba01f2d (2026-12-24) the loop bench gave no value at any corner ('the common mode had not settled after 40 reference cycles', each check warning that cm_tol did not exist), so the phase-margin row and the planted divider fault, which is caught on that row, failed. The loop bench now sets the tolerance itself (1 mV); at tt it gave a phase margin of 90.0 deg (`signoff sim`, 2026-12-24, schematic).
