@@ -14,6 +14,7 @@ ROOT = HERE.parent
 CASES = HERE / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
+from fake_tools import fake_ngspice  # noqa: E402
 
 # the behavioural stand-in's answers
 TUNING, OFFSET_MT, TEMPCO, LSB_HZ, SQUARE = 800.0, 7.3, 0.02, 800.0, 1.0
@@ -265,22 +266,14 @@ class TrimRetry(unittest.TestCase):
     """A transient that stops with 'timestep too small' runs once more with a 5 ns cap, and only once."""
 
     def run_fake(self, first_line):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            fake = folder / "bin" / "ngspice"
-            fake.parent.mkdir()
-            fake.write_text(FAKE_NGSPICE)
-            fake.chmod(0o755)
+        with fake_ngspice(FAKE_NGSPICE) as folder:
             deck = folder / "trim_search.sp"
             deck.write_text(f"{first_line}\n.control\ntran 10n 4m\n.endc\n.end\n")
-            path = os.environ["PATH"]
-            os.environ["PATH"] = f"{fake.parent}:{path}"
             errors = io.StringIO()
             try:
                 with contextlib.redirect_stderr(errors):
                     text = trim.run(deck, folder / "trim_search.log")
             finally:
-                os.environ["PATH"] = path
                 self.assertEqual(errors.getvalue(), "")
             return text, (folder / "trim_search_capped.sp").read_text()
 

@@ -1,14 +1,13 @@
-import os
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
 import offset_split  # noqa: E402
+from fake_tools import fake_ngspice  # noqa: E402
 
-# stand-in for ngspice: prints what the deck's first comment line asks for
+# stand-in for ngspice: prints what the deck's answer comment lines ask for
 FAKE_NGSPICE = """#!/bin/sh
 sed -n 's/^\\* answer //p' "$2"
 """
@@ -31,18 +30,9 @@ class Groups(unittest.TestCase):
 
 class Simulate(unittest.TestCase):
     def run_fake(self, *answers):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            fake = folder / "bin" / "ngspice"
-            fake.parent.mkdir()
-            fake.write_text(FAKE_NGSPICE)
-            fake.chmod(0o755)
-            path = os.environ["PATH"]
-            os.environ["PATH"] = f"{fake.parent}:{path}"
-            try:
-                return offset_split.simulate(folder, "case", "title", "".join(f"* answer {line}\n" for line in answers) + ".end\n", {"fa", "fb"})
-            finally:
-                os.environ["PATH"] = path
+        deck = "".join(f"* answer {line}\n" for line in answers) + ".end\n"
+        with fake_ngspice(FAKE_NGSPICE) as folder:
+            return offset_split.simulate(folder, "case", "title", deck, {"fa", "fb"})
 
     def test_figures_are_read(self):
         self.assertEqual(self.run_fake("fa = 1.5e6", "fb = -2e3"), {"fa": 1.5e6, "fb": -2e3})
