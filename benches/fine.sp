@@ -35,10 +35,10 @@ while k < length(fine_steps)
   let step_settle = 20u
   let k = k + 1
 end
-let fx = mean(fine_steps)
-let fy = mean(fine_diffs)
-let fine_slope = mean((fine_steps - fx) * (fine_diffs - fy)) / mean((fine_steps - fx) * (fine_steps - fx))
-let fine_slope_ratio = fine_slope / slope
+let line_x = fine_steps
+let line_y = fine_diffs
+.include lib/line.inc
+let fine_slope_ratio = line_slope / slope
 
 echo fine $&fine_diffs
 print zero_mt fine_slope_ratio

@@ -97,11 +97,11 @@ while harmonic * 32768 < highest
         end
 
 * a ring held at the harmonic bends f_a - f_b away from its own straight line
-        let centre = mean(fields)
-        let slope = mean((fields - centre) * (diffs - mean(diffs))) / mean((fields - centre) ^ 2)
-        let residual = diffs - mean(diffs) - slope * (fields - centre)
-        let residual_mt = vecmax(abs(residual)) / sensitivity
-        let slope_ratio = slope / sensitivity
+        let line_x = fields
+        let line_y = diffs
+.include lib/line.inc
+        let residual_mt = vecmax(abs(line_residual)) / sensitivity
+        let slope_ratio = line_slope / sensitivity
         echo crossing ring $ring harmonic $&harmonic at $&crossing mT, flat over $&flat mT, slope $&slope_ratio of the sensitivity, largest residual $&residual_mt mT
         if flat > worst_flat_mt
           let worst_flat_mt = flat

@@ -28,11 +28,11 @@ while k < length(fields)
 end
 
 * best line and the deviation from it, per 120 mT of output
-let mx = mean(fields)
-let my = mean(diffs)
-let slope = mean((fields - mx) * (diffs - my)) / mean((fields - mx) * (fields - mx))
-let offset = my - slope * mx
-let nonlinearity_pct_fs = 100 * vecmax(abs(diffs - offset - slope * fields)) / abs(120 * slope)
+let line_x = fields
+let line_y = diffs
+.include lib/line.inc
+let slope = line_slope
+let nonlinearity_pct_fs = 100 * vecmax(abs(line_residual)) / abs(120 * slope)
 let sensitivity_khz_per_mt = slope / 1000
 
 echo fields $&fields

@@ -30,6 +30,11 @@ def line_fit(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
+def printed_figures(text):
+    """Every 'name = number' line that a deck prints."""
+    return {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.e]+)\s*$", text)}
+
+
 class Rig:
     """A copy of the benches around the behavioural converter, run with plain ngspice."""
 
@@ -54,7 +59,7 @@ class Rig:
         code, text = self.deck(name)
         if code != 0 or re.search(r"(?m)^\s*Error", text):
             raise AssertionError(f"{name} failed:\n{text[-2000:]}")
-        return {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.e]+)\s*$", text)}
+        return printed_figures(text)
 
     def close(self):
         shutil.rmtree(self.folder, ignore_errors=True)
@@ -160,6 +165,7 @@ class RippleBench(unittest.TestCase):
         self.assertGreater(found["ripple_mt"], 0.07)
         self.assertLess(found["ripple_mt"], 0.2)
 
+
 def harmonics_values(header_lines, crossing):
     """The harmonics deck on the stand-in, sweeping only the crossing numbered crossing."""
     rig = Rig(header_lines)
@@ -170,7 +176,7 @@ def harmonics_values(header_lines, crossing):
             raise AssertionError("the harmonics deck no longer defaults to crossing_index=0")
         deck.write_text(text.replace(".param crossing_index=0\n", f".param crossing_index={crossing}\n"))
         code, output = rig.deck("harmonics")
-        return code, output, {key: float(value) for key, value in re.findall(r"(?m)^(\w+) = ([-+0-9.e]+)\s*$", output)}
+        return code, output, printed_figures(output)
     finally:
         rig.close()
 
@@ -204,6 +210,7 @@ class HarmonicsBench(unittest.TestCase):
         code, output, found = harmonics_values([], 9)
         self.assertTrue(code != 0 or re.search(r"(?m)^\s*Error", output))
         self.assertNotIn("worst_residual_mt", found)
+
 
 def run_trim(header_lines):
     rig = Rig(header_lines)
