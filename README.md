@@ -75,7 +75,7 @@ That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes 
 
 These runs are make targets whose results the design notes record (section Corners closed), each on the extracted ring pair and the other blocks' schematics:
 
-| Target | What it runs | Result (2026-12-24) |
+| Target | What it runs | Result (runs of 2026-12-24 on the circuits of 6d1e4fd) |
 |---|---|---|
 | `make crossings` | each block's shortest bench at ss with typical passives and -40 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, ss with bcs and ff with wcs passives | every row met: sensitivity 1.511 to 1.683 kHz/mT, phase margin 85.9 to 96.7 deg, start-up 183.1 to 213.6 us, pair residue at most 0.077 %FS |
 | `make harmonics` | f_a - f_b at 0.5 mT steps over ±2 mT around each field within ±60 mT where a ring meets a multiple of 32.768 kHz, at tt | six crossings, no flat step, each within 0.026 mT of its own line |
