@@ -8,10 +8,17 @@ SPICE_LEAVES := magfet
 NETLISTS := $(patsubst cells/%.sch,$(NETLIST)/%.spice,$(SCHEMATICS)) \
             $(patsubst %,$(NETLIST)/%.spice,$(SPICE_LEAVES))
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: all netlists model clean
+all: netlists model
 
 netlists: $(NETLISTS)
+
+# the real-number model with its testbench, at its default parameters; the model bench compiles its own
+model: build/model/model_tb.vvp
+build/model/model_tb.vvp: model/brovik_model.sv benches/model_tb.sv
+	@mkdir -p $(@D)
+	: >$(@D)/model_params.svh
+	iverilog -g2012 -I $(@D) -o $@ model/brovik_model.sv benches/model_tb.sv
 
 # xschem comments out the top cell's .subckt, so it is restored for the upper levels
 $(NETLIST)/%.spice: cells/%.sch
@@ -26,7 +33,7 @@ $(NETLIST)/%.spice: src/%.spice
 	cp $< $@
 
 clean:
-	rm -rf build/netlist build/xschem
+	rm -rf build/netlist build/xschem build/model
 
 .PHONY: test unit signoff sweep pending
 CONFIGS := $(wildcard signoff/*.toml)
@@ -44,7 +51,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: netlists
+test: netlists model
 	@status=0; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -78,6 +85,12 @@ crossings: netlists layout
 offset-split: netlists layout
 	signoff extract signoff/brovik.toml ring_pair
 	python3 benches/offset_split.py --seed $(or $(SEED),1) --temp $(or $(TEMP),27) --ring-parts
+
+# extracted capacitance of each ring node, ring A beside ring B
+.PHONY: ring-caps
+ring-caps: netlists layout
+	signoff extract signoff/brovik.toml ring_pair
+	python3 layout/node_caps.py build/extracted/ring_pair.spice
 
 # drawn ring pair core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

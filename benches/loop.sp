@@ -5,6 +5,7 @@ brovik loop: differential loop gain of the mop by injection at its inputs, with 
 .include $ROOT/build/netlist/divider.spice
 .include $ROOT/build/netlist/cmfb.spice
 .include $ROOT/build/netlist/clkgen.spice
+.include $ROOT/build/netlist/trim_dac.spice
 .param field_mt=0
 .param t_en=5u
 .param tref={1/32768}
@@ -19,9 +20,25 @@ rclk clk_src clk32k 1k
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+100n} {vdd})
 ren en_src en 1k
 
-* null inputs at one level, rings held in reset with their sources on
-vnullp nullp 0 1.8
-vnulln nulln 0 1.8
+* trim pins at code 0 through 10 kohm each
+vt0 t0_src 0 dc 0
+vt1 t1_src 0 dc 0
+vt2 t2_src 0 dc 0
+vt3 t3_src 0 dc 0
+vt4 t4_src 0 dc 0
+vt5 t5_src 0 dc 0
+vt6 t6_src 0 dc 0
+vt7 t7_src 0 dc 0
+rt0 t0_src trim0 10k
+rt1 t1_src trim1 10k
+rt2 t2_src trim2 10k
+rt3 t3_src trim3 10k
+rt4 t4_src trim4 10k
+rt5 t5_src trim5 10k
+rt6 t6_src trim6 10k
+rt7 t7_src trim7 10k
+
+* rings held in reset with their sources on
 vhold ring_hold 0 {vdd}
 
 * converter core
@@ -31,6 +48,7 @@ xmag d1 d2 vg 0 magfet
 xmop outp outn inp inn nullp nulln d1 d2 cmfb_ctl vtop vcp vcn vbn en avdd 0 mop
 xdiv outp outn inp_ret inn_ret 0 divider
 xcmfb outp outn cmfb_ctl vrep vtop phi1b phi2b avdd 0 cmfb
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 en nullp nulln vbn avdd 0 trim_dac
 xrings outp outn ring_hold ring_a ring_b avdd dvdd 0 ring_pair
 
 * voltage injection, eight tones in series between each divider return and its mop gate
@@ -92,8 +110,9 @@ let field_step = 40
 * enable, then whole reference cycles until the common-mode control moved less than 1 mV over one
 let tnow = t_enable + 2 * tref
 stop when time = $&tnow
-* Cap the step at 10 ns. With 20 ns or more, gear stops with a timestep too small at a non-overlap edge of clkgen.
-tran 10n 2m
+* Cap the step at 5 ns. With 20 ns or more, gear stops with a timestep too small at a non-overlap edge of clkgen,
+* and with the trim ladder on the null pair a 10 ns cap stopped at tt on the clock's falling edge at 47.98 us.
+tran 10n 2m 0 5n
 let cm_ready = 0
 set cm_node = cmfb_ctl
 .include lib/settle.inc

@@ -13,8 +13,11 @@ CODES_BELOW_ZERO = 128
 CODES_ABOVE_ZERO = 127
 # step cap of the second try of a transient that stopped with 'timestep too small'
 CAP = "5n"
-# a 1 mT step at the final code must move f_a - f_b by this share of the sensitivity
-LOCK_FRACTION = 0.8
+# a 1 mT step at the final code must move f_a - f_b by a share of the sensitivity between these two
+FOLLOW_LOW = 0.8
+FOLLOW_HIGH = 1.2
+# the final code's difference must lie this close to the line through the other trials, in LSB
+LINE_LSB = 0.3
 # two locked rings timed over their own edges in one window read a few tenths of a hertz apart
 LOCKED_HZ = 1.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -61,8 +64,8 @@ def drift_control(code):
 
 
 def capped(text):
-    """The deck with its transient's step capped at CAP."""
-    text, found = re.subn(r"(?m)^tran 10n (\S+)$", rf"tran 10n \1 0 {CAP}", text)
+    """The deck with its transient's step capped at CAP, in place of any cap of its own."""
+    text, found = re.subn(r"(?m)^tran 10n (\S+)(?: 0 \S+)?$", rf"tran 10n \1 0 {CAP}", text)
     if found != 1:
         raise MeasureError(f"the deck holds {found} 'tran 10n STOP' lines, not one")
     return text
@@ -110,17 +113,46 @@ def parse_search(text):
     return trials, (int(round(code)), untrimmed, trimmed, full), float(follows[0])
 
 
+def follow_ratio(result, follow_hz):
+    """The move of f_a - f_b for a 1 mT step at the final code, in units of the sensitivity."""
+    _, _, trimmed_hz, full_hz = result
+    return (follow_hz - trimmed_hz) / sensitivity(trimmed_hz, full_hz)
+
+
+def line_distance(trials, code, diff_hz):
+    """The difference diff_hz at code less the least-squares line through the trials at other codes, in LSB
+    (the line's slope)."""
+    # the final code's own trial is left out of the fit, so that the point under judgement cannot pull the line
+    own = [diff for trial, diff in trials if trial == code]
+    if own != [diff_hz]:
+        raise MeasureError(f"the trials hold {len(own)} differences at code {code - 128}, not one of {diff_hz:g} Hz")
+    hz_per_code, intercept = line([(trial, diff) for trial, diff in trials if trial != code])
+    if not hz_per_code > 0:
+        raise MeasureError(f"the line through the trials falls by {-hz_per_code:g} Hz a code, so the trim has the wrong sign")
+    return (diff_hz - intercept - hz_per_code * code) / hz_per_code
+
+
 def check_unlocked(trials, result, follow_hz):
-    """A pair held together reads zero, or does not follow a 1 mT field step at its final code."""
+    """A pair held together reads zero, moves by other than the sensitivity for a 1 mT field step at its final code,
+    or reads off the line of the other trials there. Returns the step's share of the sensitivity and the distance
+    from the line in LSB."""
     locked = [code - 128 for code, diff in trials if abs(diff) < LOCKED_HZ]
     if locked:
         raise MeasureError(f"f_a - f_b read within {LOCKED_HZ:g} Hz of zero at code {locked[0]}, so the rings were locked")
-    _, _, trimmed_hz, full_hz = result
-    moved = follow_hz - trimmed_hz
-    expected = sensitivity(trimmed_hz, full_hz)
-    if not moved >= LOCK_FRACTION * expected:
-        raise MeasureError(f"a 1 mT step moved f_a - f_b by {moved:g} Hz against {expected:g} Hz/mT, "
-                           "so the rings were pulled together at the final code")
+    code, _, trimmed_hz, full_hz = result
+    ratio = follow_ratio(result, follow_hz)
+    distance = line_distance(trials, code, trimmed_hz)
+    faults = []
+    if not FOLLOW_LOW <= ratio <= FOLLOW_HIGH:
+        faults.append(f"a 1 mT step moved f_a - f_b by {follow_hz - trimmed_hz:g} Hz against "
+                      f"{sensitivity(trimmed_hz, full_hz):g} Hz/mT, {ratio:.3g} of the sensitivity and outside "
+                      f"{FOLLOW_LOW:g} to {FOLLOW_HIGH:g}")
+    if not abs(distance) <= LINE_LSB:
+        faults.append(f"f_a - f_b read {trimmed_hz:g} Hz at code {code - 128}, {distance:+.3g} LSB from the line "
+                      f"through the other trials and beyond {LINE_LSB:g} LSB")
+    if faults:
+        raise MeasureError("; ".join(faults) + ", so the rings were pulled together at the final code")
+    return ratio, distance
 
 
 def parse_drift(text):
@@ -130,13 +162,18 @@ def parse_drift(text):
     return tuple(map(float, found[0]))
 
 
-def slope(points):
-    """Least-squares slope of (x, y) points."""
+def line(points):
+    """Least-squares slope and intercept of (x, y) points."""
     if len({x for x, _ in points}) < 2:
-        raise MeasureError("a slope needs two different codes")
+        raise MeasureError("a line needs two different codes")
     mean_x = sum(x for x, _ in points) / len(points)
     mean_y = sum(y for _, y in points) / len(points)
-    return sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
+    value = sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
+    return value, mean_y - value * mean_x
+
+
+def slope(points):
+    return line(points)[0]
 
 
 def sensitivity(zero_hz, full_hz):
@@ -184,7 +221,7 @@ def main():
     search_deck = folder / "trim_search.sp"
     search_deck.write_text(deck("brovik trim search", headers["27"], netlist, search_control()))
     trials, result, follow_hz = parse_search(run(search_deck, folder / "trim_search.log"))
-    check_unlocked(trials, result, follow_hz)
+    ratio, distance = check_unlocked(trials, result, follow_hz)
 
     # the two temperatures are independent transients, so they run side by side
     paths = []
@@ -196,7 +233,8 @@ def main():
         texts = list(pool.map(lambda path: run(path, path.with_suffix(".log")), paths))
     drifts = [parse_drift(text) for text in texts]
 
-    for name, value in figures(trials, result, drifts).items():
+    found = figures(trials, result, drifts) | {"follow_ratio": ratio, "line_distance_lsb": distance}
+    for name, value in found.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")

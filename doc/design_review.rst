@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below comes from a reading with concrete cases worked through it: the plan before design work (R1 to R10), a second reading of the plan (S1 to S3), the change of the delay cell from the rail-to-rail C2MOS form to a current-steered form, with short schematic runs of one ring and of a ring pair at tt, slow and fast (D1 to D4), and the first landing, with short block runs (L1 to L6). The design review of the architecture holds the full cases of R1 to R10 and L1 to L6. Each finding is kept here with its fix, or the reason for none, and the test or run that covers it.
+Each finding below comes from a reading with concrete cases worked through it: the plan before design work (R1 to R10), a second reading of the plan (S1 to S3), the change of the delay cell from the rail-to-rail C2MOS form to a current-steered form, with short schematic runs of one ring and of a ring pair at tt, slow and fast (D1 to D4), the first landing, with short block runs (L1 to L6), the corners attempt (C1 to C5), and the sign-off cost and corners landings (S1 to S6 in their own section, apart from the plan's S1 to S3). The design review of the architecture holds the full cases of R1 to R10 and L1 to L6. Each finding is kept here with its fix, or the reason for none, and the test or run that covers it.
 
 Plan and delay cell
 -------------------
@@ -221,3 +221,42 @@ The findings C1 to C5 of the review of the corners attempt, with the runs of 202
      - A coupling of 0.05 fF allows a lock range of ±0.1 mT, and a lock test at half the sensitivity passes lock ranges up to 0.25 mT.
      - The trim bench's lock test asks a 1 mT step at the final code to move f_a - f_b by at least 0.8 of the sensitivity, and fails a trial within 1 Hz of zero. The fine points about zero are a bench of their own (fine). The coupling bound of 0.025 fF belongs to the layout issue; the extracted coupling is 0 fF.
      - Pull study of the ring pair alone (the design notes, section Pulling of two uncoupled rings): reltol 1e-3 reads 509.7 Hz against 509.5 Hz at the reference. Unit tests of the trim bench cover a locked and a partly pulled pair.
+
+Sign-off cost and corners landings
+----------------------------------
+
+The findings S1 to S6 of the review of the sign-off cost and corners landings, with the runs that cover them. S2 and S4 stay open for the datasheet. Every converter figure here is from the whole converter with the extracted ring pair and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 32 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1, serious (offset row)
+     - A pair held over ±0.8 mT about its zero with a true residual of +0.3 mT reads about +20 Hz at the final code, and its +1 mT step lands outside the held zone and moves about 2,040 Hz, more than 0.8 of the sensitivity, so the lock test passed and the sample reported 0.01 mT.
+     - The 1 mT step at the final code must move f_a - f_b by 0.8 to 1.2 of the sensitivity, and the difference at the final code must lie within 0.3 LSB of the least-squares line through the search's trials at the other codes. The trim bench prints both (follow_ratio, line_distance_lsb).
+     - Unit tests of the trim bench: the review's case fails both rules, a stand-in pair held to 0.04 of its difference within 1 kHz (a pull zone narrower than the step) fails, and one case for each rule fails on that rule alone. Trim bench at tt, two samples (``signoff sim``, 2026-12-24): follow ratios of 1.008 and 1.005 of the sensitivity, and -0.061 and +0.003 LSB from the line.
+   * - S2, moderate (nonlinearity row)
+     - The harmonic study swept six of about twelve crossings, at tt alone and with ideal supplies.
+     - Every crossing at tt and the outer and inner pairs at slow and fast, with avdd and vss through a package and pad network.
+     - Open, for the datasheet.
+   * - S3, moderate (offset and pulling rows)
+     - The ring_coupling row allowed 0.05 fF, which allows about ±0.08 mT of lock range.
+     - The row is at most 0.025 fF, and the README says so.
+     - Coupling bench of ring_pair: 0 fF (no capacitor between an A net and a B net in the extraction).
+   * - S4, moderate (pair row)
+     - The pair bench runs the drawn pair nominal with an ideal antisymmetric drive, so the rings are equal by construction.
+     - The pair's square-law residue with five mismatch samples at each corner, as a make target outside CI.
+     - Open, for the datasheet.
+   * - S5, minor (phase margin row)
+     - The loop bench held the null pair's gates at 1.8 V from ideal sources in place of the trim ladder.
+     - The trim ladder at code 0 drives the null pair in the loop bench, its pins through 10 kOhm as in the converter's fixture. The bench's step cap went from 10 ns to 5 ns, since with the ladder in place the 10 ns run stopped at tt with 'timestep too small' (design notes, section Loop bench with the trim ladder).
+     - Loop bench at tt (``signoff sim``, 2026-12-24): phase margin 90.0 deg, crossover 16.0 kHz, divider pole 105 kHz.
+   * - S6, minor (offset and drift figures)
+     - The trim bench measured +120 mT 20 us after the step, which leaves about 4.5 mT at the window's start, so every trim figure in mT read about 0.2% high.
+     - The search and the drift runs wait one reference cycle after their 120 mT steps, as the convert bench does.
+     - Trim bench at tt, two samples (``signoff sim``, 2026-12-24): sensitivities of 1.646 and 1.599 kHz/mT with the one-cycle wait, offsets after trim of -0.044 and +0.152 mT.
+

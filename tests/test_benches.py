@@ -257,6 +257,27 @@ class TrimSearch(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0, done.stdout)
         self.assertIn("pulled together", done.stdout)
 
+    def test_narrow_hold_fails(self):
+        # held to 0.04 of the difference within 1 kHz, so +-0.63 mT, and the 1 mT step lands outside the zone
+        done = run_trim([".param fake_square=0 fake_pull_hz=1000 fake_pull=0.96"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("pulled together", done.stdout)
+
+    def test_line_rule_alone_catches(self):
+        # code -15 leaves -0.16 mT and reads about -10 Hz, 0.41 LSB off the line, while the step moves 0.85 of 1,600 Hz
+        done = run_trim([".param fake_square=0 fake_offset_mt=7.34 fake_pull_hz=1000 fake_pull=0.96"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("from the line through the other trials", done.stdout)
+        self.assertNotIn("1 mT step", done.stdout)
+
+    def test_step_rule_alone_catches(self):
+        # pulled to 0.7 of its value within 1.5 kHz, so the step moves 0.7 of 1,600 Hz, while codes -16 to -14 are
+        # pulled alike and code -15 stays within 0.1 LSB of the line
+        done = run_trim([".param fake_square=0 fake_pull_hz=1500 fake_pull=0.3"])
+        self.assertNotEqual(done.returncode, 0, done.stdout)
+        self.assertIn("1 mT step", done.stdout)
+        self.assertNotIn("from the line", done.stdout)
+
 
 FAKE_NGSPICE = """#!/bin/sh
 # stand-in for ngspice: a deck marked 'fails always' or 'other error' fails, else one with a 5 ns cap finishes and any other stops
@@ -303,6 +324,92 @@ class TrimRetry(unittest.TestCase):
     def test_deck_needs_one_transient(self):
         with self.assertRaises(trim.MeasureError):
             trim.capped("tran 10n 4m\ntran 10n 2m\n")
+
+    def test_cap_of_its_own_is_replaced(self):
+        self.assertEqual(trim.capped("x\ntran 10n 2m 0 40n\ny\n"), f"x\ntran 10n 2m 0 {trim.CAP}\ny\n")
+        self.assertEqual(trim.capped("tran 10n 2m\n"), f"tran 10n 2m 0 {trim.CAP}\n")
+
+
+def search_trials(final_hz):
+    """The stand-in's trials at 800 Hz a code and +7.3 mT of offset, with final_hz at the final code -15."""
+    trials = [(code, 800.0 * (code - 128) + 11680.0) for code in (128, 64, 96, 112, 120, 116, 114)]
+    return trials + [(113, final_hz)]
+
+
+def search_result(final_hz):
+    return 113, 11680.0, final_hz, final_hz + 1600.0 * 120
+
+
+class TrimLock(unittest.TestCase):
+    def test_line_known(self):
+        found_slope, found_intercept = trim.line([(0, 1.0), (2, 5.0), (4, 9.0)])
+        self.assertAlmostEqual(found_slope, 2.0)
+        self.assertAlmostEqual(found_intercept, 1.0)
+
+    def test_follow_ratio_known(self):
+        self.assertAlmostEqual(trim.follow_ratio(search_result(-320.0), -320.0 + 1600.0), 1.0)
+        self.assertAlmostEqual(trim.follow_ratio(search_result(-320.0), -320.0 + 800.0), 0.5)
+        # a step read before the final code, or the wrong way, gives a negative share
+        self.assertAlmostEqual(trim.follow_ratio(search_result(-320.0 + 1600.0), -320.0), -1.0)
+
+    def test_line_distance_known(self):
+        self.assertAlmostEqual(trim.line_distance(search_trials(-320.0), 113, -320.0), 0.0)
+        self.assertAlmostEqual(trim.line_distance(search_trials(-80.0), 113, -80.0), 0.3)
+        self.assertAlmostEqual(trim.line_distance(search_trials(-560.0), 113, -560.0), -0.3)
+
+    def test_line_distance_leaves_out_the_final_code(self):
+        # with the final code in the fit, a point 0.5 LSB off the line would read 0.5 x (1 - its leverage), about 0.43
+        self.assertAlmostEqual(trim.line_distance(search_trials(80.0), 113, 80.0), 0.5)
+
+    def test_line_distance_any_order(self):
+        trials = search_trials(-80.0)
+        self.assertAlmostEqual(trim.line_distance(trials[::-1], 113, -80.0), 0.3)
+        self.assertAlmostEqual(trim.line_distance(trials[3:] + trials[:3], 113, -80.0), 0.3)
+
+    def test_line_distance_garbled(self):
+        with self.assertRaises(trim.MeasureError):
+            trim.line_distance(search_trials(-320.0)[:-1], 113, -320.0)
+        with self.assertRaises(trim.MeasureError):
+            trim.line_distance(search_trials(-320.0) + [(113, -320.0)], 113, -320.0)
+        with self.assertRaises(trim.MeasureError):
+            trim.line_distance(search_trials(-320.0), 113, -300.0)
+        with self.assertRaises(trim.MeasureError):
+            trim.line_distance([(128, 100.0), (113, -320.0)], 113, -320.0)
+        falling = [(code, -diff) for code, diff in search_trials(-320.0)]
+        with self.assertRaises(trim.MeasureError):
+            trim.line_distance(falling, 113, 320.0)
+
+    def test_free_pair_passes(self):
+        ratio, distance = trim.check_unlocked(search_trials(-320.0), search_result(-320.0), -320.0 + 1600.0)
+        self.assertAlmostEqual(ratio, 1.0)
+        self.assertAlmostEqual(distance, 0.0)
+
+    def test_step_bounds(self):
+        for share in (0.81, 1.19):
+            trim.check_unlocked(search_trials(-320.0), search_result(-320.0), -320.0 + share * 1600.0)
+        for share in (0.79, 1.21, 0.5, 2.0, -1.0):
+            with self.assertRaises(trim.MeasureError) as caught:
+                trim.check_unlocked(search_trials(-320.0), search_result(-320.0), -320.0 + share * 1600.0)
+            self.assertIn("1 mT step", str(caught.exception))
+            self.assertNotIn("from the line", str(caught.exception))
+
+    def test_line_bounds(self):
+        for final_hz in (-96.0, -544.0):
+            trim.check_unlocked(search_trials(final_hz), search_result(final_hz), final_hz + 1600.0)
+        for final_hz in (-64.0, -576.0):
+            with self.assertRaises(trim.MeasureError) as caught:
+                trim.check_unlocked(search_trials(final_hz), search_result(final_hz), final_hz + 1600.0)
+            self.assertIn("from the line", str(caught.exception))
+            self.assertNotIn("1 mT step", str(caught.exception))
+
+    def test_held_pair_names_both_rules(self):
+        # the review's case: +0.3 mT held to +20 Hz, and the step lands at 1.3 mT outside the hold
+        trials = [(code, 800.0 * (code - 128) + 12480.0) for code in (128, 64, 96, 112, 120, 116, 114)]
+        trials.append((113, 20.0))
+        with self.assertRaises(trim.MeasureError) as caught:
+            trim.check_unlocked(trials, search_result(20.0), 1.3 * 1600.0)
+        self.assertIn("1 mT step", str(caught.exception))
+        self.assertIn("from the line", str(caught.exception))
 
 
 class TrimFigures(unittest.TestCase):

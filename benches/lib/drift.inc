@@ -2,6 +2,7 @@
 .include measure.inc
 let zero_hz = fa - fb
 alter v.xdut.xmag.vfield dc = 120
+let step_settle = tref
 .include measure.inc
 let full_hz = fa - fb
 echo drift $&zero_hz $&full_hz

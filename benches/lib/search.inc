@@ -81,8 +81,9 @@ alter v.xdut.xmag.vfield dc = 1
 .include measure.inc
 let follow_hz = fa - fb
 
-* sensitivity at the final code, for hertz to millitesla
+* sensitivity at the final code, for hertz to millitesla, a reference cycle after the 120 mT step
 alter v.xdut.xmag.vfield dc = 120
+let step_settle = tref
 .include measure.inc
 let full_hz = fa - fb
 

@@ -1,0 +1,10 @@
+* a stage output of ring A with no counterpart in ring B
+.subckt ring_pair outp outn hold ring_a ring_b avdd dvdd vss
+Cw0 osc_a vss 10f
+Cw1 osc_b vss 10f
+Cw2 xring_a_n2 vss 8f
+Cw3 xring_b_n2 vss 8f
+Cw4 xring_a_n3 vss 8f
+Cw5 outp vss 25f
+Cw6 outn vss 25f
+.ends

@@ -42,7 +42,7 @@ ring_pair holds both rings with their controlled sources, MIM loads, reset devic
 | DRC errors | 0 | 0 | | |
 | LVS | match | match | | |
 | Pair square-law residue over the control swing of ±120 mT | at most 1 %FS | 0.054 | 0.035 | 0.134 |
-| Largest A-to-B coupling | at most 0.05 fF | 0 | | |
+| Largest A-to-B coupling | at most 0.025 fF | 0 | | |
 
 ### Converter
 
@@ -94,7 +94,7 @@ The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the c
 
     make test
 
-The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`.
+The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`. `make ring-caps` prints the extracted capacitance of each ring node, ring A beside ring B, and `make model` compiles the model with its testbench.
 
 ## Documents
 

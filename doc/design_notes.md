@@ -465,6 +465,60 @@ At the slow corner the deck measures f_a - f_b at +120 and -120 mT over whole re
 
 **The harmonic deck read no frequency.** In its first run the crossing search read `f$ring_zero`, which ngspice parses as the variable `ring_zero`, so no crossing was found. The stored frequencies are now named `zero_a`, `zero_b` and so on, and three stand-in tests run the deck on a ring that crosses freely, one held at the harmonic over ±1.5 mT, and a crossing number that does not exist.
 
+## Model
+
+brovik_model (model/brovik_model.sv) is a real-number model of the analog path. It carries real values and times its two ring clocks with delays, so it runs in Icarus and no synthesis tool maps it. Its parameters come from three block runs of the `model` bench at the corner being judged, all on the kit's models with the extracted ring pair:
+
+| Run | What it measures | Parameters |
+|---|---|---|
+| amplifier (benches/model_mop.sp) | bias, clock generator, magfet, mop, divider, CMFB and trim ladder with the rings held in reset, at 0, ±60 and ±120 mT with code 0 and at codes ±64 with no field; two reference cycles to settle and one whole cycle averaged a point | I_HALF and HALL from the magfet's terminal currents, V_CM, R_DIV as the least-squares ratio of output to input difference, Z1 to Z3 as the cubic of the input difference against the hall current, I_OFFSET, and I_LSB from the two codes through that cubic |
+| rings (benches/model_rings.sp) | the pair alone, each control driven through 400 kOhm and 10 pF at five voltages across 1.25 times the widest output swing of the amplifier run, ring A above the centre where ring B is below, at least 100 periods of each ring a point | FA0 to FA3 and FB0 to FB3, each ring's cubic in (v - V_CENTRE)/V_SPAN |
+| converter (benches/model_converter.sp) | the whole converter at 0 and +120 mT, whole reference cycles with at least 100 periods of the slower ring, one cycle after the field step | f_a - f_b of the transistors at +120 mT |
+
+The bench then runs the model in Icarus at 49 fields over ±120 mT with 200 periods of each clock and prints nonlinearity_pct_fs (largest deviation from the least-squares line per 120 mT of output on that line) and error_pct (the model's f_a - f_b at +120 mT against the transistors'). Figures named model_ come from the model or its fit, transistor_ from the whole converter.
+
+**The magfet's sense sources read equal currents.** vsense1 and vsense2 sit inside the cell, in series with each half's transistors, and the hall source moves its current between the drain nodes outside them, so the two sense currents were 3.08808 uA at every field (first amplifier run at tt, by hand). The amplifier run measures each drain's terminal current through a 0 V source of its own.
+
+**The magfet moves 2% of each half per 120 mT.** The cell's hall source moves 1% of the pair current, so each half changes by 2% of its own current, and the fit reads HALL = 1.9999% at tt. The signal budget's I_s(1 ± 0.01 B/120) reads as 1% of each half. The model takes the share that the amplifier run measures.
+
+**One cycle of settling bent the amplifier's transfer.** With one reference cycle between a field step and its averaged cycle, the averages kept about 0.2 mT of each step: the input differences at ±60 mT missed the cubic through the five fields by 28 uV, the fit gave a square bend of -0.22% of full scale and an offset of 0.21 nA, and the model read 0.185 %FS of nonlinearity and +319 Hz at zero field against -1 Hz on the transistors (amplifier and ring runs by hand, tt, 2026-12-24). The settling time constant after a 120 mT step is about 6 us (S6), so one cycle leaves 0.8 mT at the window's start. With two cycles the points lie within 1 uV of the cubic and the model reads 0.0011 %FS at that corner.
+
+**echo prints six digits.** The output voltages printed as 2.15848 V lost every microvolt of the differences. The run prints differences in mV, the mean sink in uA and the hall current in nA.
+
+**A 100 ns step cap stopped at the bench reference.** The amplifier run with `tran 10n 2m 0 100n` stopped with 'timestep too small' at ibias_pad 10 us after the start. A 40 ns cap ran and took 48 s of CPU against 142 s with the default 10 ns cap (tt, by hand). A run of the model bench that stops gets the trim bench's second try with a 5 ns cap in place of its own. The planted tail fault's amplifier run stopped so at 47.98 us with the 40 ns cap, and ran with 5 ns.
+
+**The first planted fault stopped the bench.** The input pair's tail drawn 0.3 um wide in place of 3 um took the fold currents out of the CMFB's range, so the output common mode rose from 2.16 to 2.39 V and the amplifier's output at ±60 mT reached only 0.54 of that at ±120 mT (amplifier run by hand, tt, 2026-12-24). Ring B then ran at about 140 kHz at +120 mT, and the converter run failed its 100-period window, which the sign-off counts as no catch. One ring's MIM loads drawn at another size was estimated from the fitted curves at tt: a ring A 1.85 times as fast as ring B leaves about 0.34 %FS of square-law residue, under the row's 1 %FS, because each ring's square term is small (2.6 kHz against a linear term of 119 kHz at the edge of the fitted span) and only the unequal part of it is left in f_a - f_b. The planted fault is therefore the ring pair's controls swapped in the top netlist, which the block runs that fit the model do not use: at tt the transistors read -190.6 kHz at +120 mT against the model's +190.7 kHz, an error of 200% (`signoff sim` of the patched copy, 2026-12-24).
+
+## Repairs of the sign-off cost and corners review
+
+### Lock test through the search's own trials (S1)
+
+The lock test now asks the 1 mT step at the final code to move f_a - f_b by 0.8 to 1.2 of the sensitivity (follow_ratio), and the difference at the final code to lie within 0.3 LSB of the least-squares line through the trials at the other codes (line_distance_lsb). The final code's own trial is left out of the line, so that the point under judgement cannot pull it. In the trim bench at tt with two mismatch samples (`signoff sim`, 2026-12-24, schematic with the extracted pair) sample 1 ended at code +3 with a follow ratio of 1.008 and -0.061 LSB from the line, and sample 2 at code -26 with 1.005 and +0.003 LSB.
+
+### Settling after the 120 mT steps (S6)
+
+The search and the drift runs wait one reference cycle after their 120 mT steps, as the convert bench does, in place of the 20 us that every other step of the trim bench keeps. The same two samples gave sensitivities of 1.646 and 1.599 kHz/mT, offsets after trim of -0.044 and +0.152 mT and drifts of 0.54 and 0.48 mT. Their searches took 766 and 846 s of CPU and their -40 C and 85 C runs 214 to 256 s each, 20.6 and 21.6 CPU-minutes a sample with four other ngspice runs on the machine.
+
+### Loop bench with the trim ladder (S5)
+
+The loop bench drives the null pair from the trim ladder at code 0, its pins through 10 kOhm as in the converter's fixture. With the ladder in place and the 10 ns step cap, the run at tt stopped with 'timestep too small' at ibias_pad at 47.98 us, on the reference clock's falling edge (`signoff sim`, 2026-12-24). The same deck ran through with an 8 ns cap (236 s of CPU) and with a 5 ns cap (390 s), both giving a phase margin of 90.0 deg. The 5 ns cap is the one that the trim bench's second try has used without a stop, so the loop bench keeps it. The loop bench as committed gave 90.0 deg, a crossover of 16.0 kHz and a divider pole of 105 kHz at tt in 371 s of CPU, 299,000 iterations and 143,000 time points (`signoff sim`, 2026-12-24), against 90.0 deg with ideal sources on the null pair in the sign-off run of 487b496.
+
+### Extracted capacitance of each ring node
+
+`make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
+
+| Ring A net | Ring B net | A (fF) | B (fF) | A - B (fF) |
+|---|---|---:|---:|---:|
+| osc_a | osc_b | 23.391 | 23.391 | 0.000 |
+| xring_a_n1b | xring_b_n1b | 19.114 | 19.114 | 0.000 |
+| xring_a_n2 | xring_b_n2 | 18.744 | 18.744 | 0.000 |
+| xring_a_n2b | xring_b_n2b | 19.999 | 19.999 | 0.000 |
+| xring_a_n3 | xring_b_n3 | 18.926 | 18.926 | 0.000 |
+| xring_a_n3b | xring_b_n3b | 18.413 | 18.413 | 0.000 |
+| outp | outn | 32.661 | 32.661 | 0.000 |
+
+The two rows mirror each other about the control-source array, so every node of ring A carries exactly the capacitance of its counterpart in ring B to the last attofarad that the extraction prints.
+
 ## Runs not made
 
 The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings.
