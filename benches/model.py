@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -316,16 +315,14 @@ def main():
         path.write_text(compose(f"brovik model, {name}", header, netlist, ROOT / f"benches/model_{name}.sp", values))
         return trim.run(path, path.with_suffix(".log"))
 
-    # the converter on transistors runs beside the block runs, which follow each other
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        converter = pool.submit(simulate, "converter")
-        points = parse_mop(simulate("mop"))
-        parameters = fit_mop(points)
-        controls = ring_controls(parameters)
-        values = [f".param va{k + 1}={a:.9g} vb{k + 1}={b:.9g}" for k, (a, b) in enumerate(controls)]
-        curves, ring_residual = fit_rings(parse_curves(simulate("rings", values)), parameters)
-        parameters.update(curves)
-        (zero_a, zero_b), (full_a, full_b) = parse_converter(converter.result())
+    # one run at a time, since the sign-off runs one job a core and rusage counts elapsed time
+    points = parse_mop(simulate("mop"))
+    parameters = fit_mop(points)
+    controls = ring_controls(parameters)
+    values = [f".param va{k + 1}={a:.9g} vb{k + 1}={b:.9g}" for k, (a, b) in enumerate(controls)]
+    curves, ring_residual = fit_rings(parse_curves(simulate("rings", values)), parameters)
+    parameters.update(curves)
+    (zero_a, zero_b), (full_a, full_b) = parse_converter(simulate("converter"))
 
     rows = parse_model(icarus(folder, parameters))
     fields = [row[0] for row in rows]

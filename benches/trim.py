@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -223,14 +222,12 @@ def main():
     trials, result, follow_hz = parse_search(run(search_deck, folder / "trim_search.log"))
     ratio, distance = check_unlocked(trials, result, follow_hz)
 
-    # the two temperatures are independent transients, so they run side by side
-    paths = []
+    # one transient at a time, since the sign-off runs one job a core and rusage counts elapsed time
+    texts = []
     for name in ("cold", "hot"):
         path = folder / f"trim_{name}.sp"
         path.write_text(deck(f"brovik trim code at {runs[name]:g} C", headers[name], netlist, drift_control(result[0])))
-        paths.append(path)
-    with ThreadPoolExecutor(max_workers=len(paths)) as pool:
-        texts = list(pool.map(lambda path: run(path, path.with_suffix(".log")), paths))
+        texts.append(run(path, path.with_suffix(".log")))
     drifts = [parse_drift(text) for text in texts]
 
     found = figures(trials, result, drifts) | {"follow_ratio": ratio, "line_distance_lsb": distance}

@@ -503,6 +503,12 @@ The search and the drift runs wait one reference cycle after their 120 mT steps,
 
 The loop bench drives the null pair from the trim ladder at code 0, its pins through 10 kOhm as in the converter's fixture. With the ladder in place and the 10 ns step cap, the run at tt stopped with 'timestep too small' at ibias_pad at 47.98 us, on the reference clock's falling edge (`signoff sim`, 2026-12-24). The same deck ran through with an 8 ns cap (236 s of CPU) and with a 5 ns cap (390 s), both giving a phase margin of 90.0 deg. The 5 ns cap is the one that the trim bench's second try has used without a stop, so the loop bench keeps it. The loop bench as committed gave 90.0 deg, a crossover of 16.0 kHz and a divider pole of 105 kHz at tt in 371 s of CPU, 299,000 iterations and 143,000 time points (`signoff sim`, 2026-12-24), against 90.0 deg with ideal sources on the null pair in the sign-off run of 487b496.
 
+### The sign-off run of 2b2bf8e took 80 minutes
+
+The clean-clone `.ci/run` of 2b2bf8e (2026-12-24, 8 cores) was green, brovik SIGNOFF OPEN with only the pending rows open and both planted faults caught, ring_pair SIGNOFF PASS, but it took 4,795 s, over the 75 minutes that a run may take before it is cut down. Its ngspice runs reported 649 CPU-minutes by `rusage`, of which trim 485.5 (27.5 to 40.1 a sample), model 37.6 (9.6 at tt, 16.2 at slow, 11.8 at fast) and its fault 23.5, against 395.6 for the same trim samples in the run of 679c1f7.
+
+The trim bench ran its -40 C and 85 C transients side by side, and the model bench its converter run beside its block runs, so up to 16 ngspice runs shared the 8 cores while the sign-off ran one job a core. ngspice's `rusage` counts elapsed time: the same ring-pair run took 106.4 s alone on one core and 222.9 and 223.1 s when two copies shared a core (tt, by hand, 2026-12-25). Every run that shared a core therefore reported up to twice its CPU, and the 2-thread jobs held cores that the queued benches waited for, so fine started at 57.5 minutes and ended the spec check at 68.4 minutes, and the faults took 7.8 minutes after it. Both commands now run their transients one after another.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
