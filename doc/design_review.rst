@@ -238,7 +238,7 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
    * - S1, serious (offset row)
      - A pair held over ±0.8 mT about its zero with a true residual of +0.3 mT reads about +20 Hz at the final code, and its +1 mT step lands outside the held zone and moves about 2,040 Hz, more than 0.8 of the sensitivity, so the lock test passed and the sample reported 0.01 mT.
      - The 1 mT step at the final code must move f_a - f_b by 0.8 to 1.2 of the sensitivity, and the difference at the final code must lie within 0.3 LSB of the least-squares line through the search's trials at the other codes. The trim bench prints both (follow_ratio, line_distance_lsb).
-     - Unit tests of the trim bench: the review's case fails both rules, a stand-in pair held to 0.04 of its difference within 1 kHz (a pull zone narrower than the step) fails, and one case for each rule fails on that rule alone. Trim bench at tt, two samples (``signoff sim``, 2026-12-24): follow ratios of 1.008 and 1.005 of the sensitivity, and -0.061 and +0.003 LSB from the line.
+     - Unit tests of the trim bench: the review's case fails both rules, a stand-in pair held to 0.04 of its difference within 1 kHz (a pull zone narrower than the step) fails, and one case for each rule fails on that rule alone. Trim bench at tt, two samples (``signoff sim``, 2026-12-24): follow ratios of 1.008 and 1.005 of the sensitivity, and -0.061 and +0.003 LSB from the line. Clean-clone ``.ci/run`` of 5a9c8f6, 15 samples at three corners: 0.985 to 1.034 of the sensitivity, -0.10 to +0.16 LSB from the line.
    * - S2, moderate (nonlinearity row)
      - The harmonic study swept six of about twelve crossings, at tt alone and with ideal supplies.
      - Every crossing at tt and the outer and inner pairs at slow and fast, with avdd and vss through a package and pad network.
@@ -246,7 +246,7 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
    * - S3, moderate (offset and pulling rows)
      - The ring_coupling row allowed 0.05 fF, which allows about ±0.08 mT of lock range.
      - The row is at most 0.025 fF, and the README says so.
-     - Coupling bench of ring_pair: 0 fF (no capacitor between an A net and a B net in the extraction).
+     - Coupling bench of ring_pair in the clean-clone ``.ci/run`` of 5a9c8f6: 0 fF (no capacitor between an A net and a B net in the extraction).
    * - S4, moderate (pair row)
      - The pair bench runs the drawn pair nominal with an ideal antisymmetric drive, so the rings are equal by construction.
      - The pair's square-law residue with five mismatch samples at each corner, as a make target outside CI.
@@ -254,7 +254,7 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
    * - S5, minor (phase margin row)
      - The loop bench held the null pair's gates at 1.8 V from ideal sources in place of the trim ladder.
      - The trim ladder at code 0 drives the null pair in the loop bench, its pins through 10 kOhm as in the converter's fixture. The bench's step cap went from 10 ns to 5 ns, since with the ladder in place the 10 ns run stopped at tt with 'timestep too small' (design notes, section Loop bench with the trim ladder).
-     - Loop bench at tt (``signoff sim``, 2026-12-24): phase margin 90.0 deg, crossover 16.0 kHz, divider pole 105 kHz.
+     - Loop bench at tt (``signoff sim``, 2026-12-24): phase margin 90.0 deg, crossover 16.0 kHz, divider pole 105 kHz. Clean-clone ``.ci/run`` of 5a9c8f6: 90.0, 84.3 and 96.6 deg at tt, slow and fast, and the planted divider fault still caught at slow and fast (44.5 and 51.8 deg, 59.6 at tt).
    * - S6, minor (offset and drift figures)
      - The trim bench measured +120 mT 20 us after the step, which leaves about 4.5 mT at the window's start, so every trim figure in mT read about 0.2% high.
      - The search and the drift runs wait one reference cycle after their 120 mT steps, as the convert bench does.

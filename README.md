@@ -31,7 +31,7 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Results
 
-The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic; the sign-off marks them "on the schematic" because those blocks are. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V). Every figure below is from the clean-clone `.ci/run` of 487b496 (2026-12-24), which ended SIGNOFF OPEN (only the pending model, counter and flow rows are open) for brovik and SIGNOFF PASS for ring_pair.
+The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic; the sign-off marks them "on the schematic" because those blocks are. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V). Every figure below is from the clean-clone `.ci/run` of 5a9c8f6 (2026-12-25), which ended SIGNOFF OPEN (only the pending counter and flow rows are open) for brovik and SIGNOFF PASS for ring_pair.
 
 ### Drawn core
 
@@ -67,9 +67,20 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 | Drift from -40 to 85 C with the 27 C code (mT) | at most 10 | 0.48 to 1.03 | 0.46 to 1.06 | 0.55 to 0.92 |
 | Untrimmed offset (mT, reported) | | -8.6 to +11.4 | -8.3 to +11.0 | -9.0 to +11.9 |
 
-The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
+In every sample the 1 mT step at the final code moved f_a - f_b by 0.985 to 1.034 of the sensitivity (0.8 to 1.2 allowed), and the difference at the final code lay -0.10 to +0.16 LSB from the line through the search's other trials (±0.3 allowed). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 3,544 s of wall time on 8 cores and counted about 477 CPU-minutes against a budget of 320, and the clean-clone run of 679c1f7 gave the same figures in 3,433 s and about 466 CPU-minutes; the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the real-number model and its rows, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted model and logic faults, and the datasheet.
+That run took 3,813 s of wall time on 8 cores and its ngspice runs counted about 425 CPU-minutes against a budget of 320 (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted logic fault, and the datasheet.
+
+### Model
+
+`model/brovik_model.sv` is a real-number model of the analog path for Icarus: the field, the trim code and en in, f_a, f_b and the two ring clocks out. The `model` bench fits its parameters at each corner from short block runs (the amplifier with the rings held in reset, the extracted ring pair alone at five controls) and compares it with the whole converter at +120 mT. The nonlinearity is the model's, over 49 fields; the agreement is the model's f_a - f_b at +120 mT against the transistors'. Both are from the clean-clone `.ci/run` of 5a9c8f6, with the ring pair extracted and every other block on its schematic.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Nonlinearity over ±120 mT (model) | at most 1 %FS | 0.0079 | 0.0067 | 0.0129 | model |
+| Model against the transistors' f_a - f_b at +120 mT | at most 3 % | 0.067 | 0.047 | 0.059 | model |
+
+The planted fault of the model row, the ring pair's controls swapped in the top netlist, was caught at every corner: the transistors' f_a - f_b at +120 mT changes sign while the model's does not.
 
 ### Outside the sign-off
 
@@ -99,4 +110,4 @@ The recorded studies outside the sign-off (above) run with `make crossings`, `ma
 ## Documents
 
 - `doc/design_notes.md` keeps each design failure with its cause and fix.
-- `doc/design_review.rst` keeps the review findings on the plan, the delay cell and the first landing (L1 to L6) with their fixes and the runs that cover them.
+- `doc/design_review.rst` keeps the review findings on the plan, the delay cell, the first landing (L1 to L6), the corners attempt (C1 to C5) and the sign-off cost and corners landings (S1 to S6) with their fixes and the runs that cover them.

@@ -489,6 +489,37 @@ The bench then runs the model in Icarus at 49 fields over ±120 mT with 200 peri
 
 **The first planted fault stopped the bench.** The input pair's tail drawn 0.3 um wide in place of 3 um took the fold currents out of the CMFB's range, so the output common mode rose from 2.16 to 2.39 V and the amplifier's output at ±60 mT reached only 0.54 of that at ±120 mT (amplifier run by hand, tt, 2026-12-24). Ring B then ran at about 140 kHz at +120 mT, and the converter run failed its 100-period window, which the sign-off counts as no catch. One ring's MIM loads drawn at another size was estimated from the fitted curves at tt: a ring A 1.85 times as fast as ring B leaves about 0.34 %FS of square-law residue, under the row's 1 %FS, because each ring's square term is small (2.6 kHz against a linear term of 119 kHz at the edge of the fitted span) and only the unequal part of it is left in f_a - f_b. The planted fault is therefore the ring pair's controls swapped in the top netlist, which the block runs that fit the model do not use: at tt the transistors read -190.6 kHz at +120 mT against the model's +190.7 kHz, an error of 200% (`signoff sim` of the patched copy, 2026-12-24).
 
+### Fitted parameters by corner
+
+The model's parameters as the `model` bench fitted them in the clean-clone `.ci/run` of 5a9c8f6 (2026-12-25), from the amplifier and ring runs at each corner with the extracted ring pair. The bends are Z2 and Z3 as shares of the linear term at the full-scale hall current, and FA0 to FB3 are in kHz over x = (v - V_CENTRE)/V_SPAN.
+
+| Parameter | tt | slow | fast |
+|---|---:|---:|---:|
+| I_HALF (uA) | 3.0881 | 3.1160 | 3.0733 |
+| HALL (%) | 1.9998 | 1.9998 | 1.9998 |
+| I_OFFSET (nA) | -0.0020 | -0.0013 | +0.0083 |
+| I_LSB (nA) | 0.4386 | 0.4436 | 0.4299 |
+| Z1 (kOhm) | 201.47 | 191.79 | 204.25 |
+| square bend (%) | 0.0000 | -0.0012 | -0.0023 |
+| cubic bend (%) | 0.0670 | 0.0753 | 0.0531 |
+| R_DIV | 2.9998 | 2.9999 | 2.9998 |
+| V_CM = V_CENTRE (V) | 2.1590 | 1.7816 | 2.5412 |
+| V_SPAN (mV) | 46.69 | 44.85 | 47.10 |
+| FA0, FA1, FA2, FA3 (kHz) | 820.145, -119.242, 2.574, 0.095 | 766.255, -123.160, 3.174, 0.119 | 888.431, -114.253, 2.023, 0.064 |
+| FB0, FB1, FB2, FB3 (kHz) | 820.129, -119.253, 2.592, 0.115 | 766.261, -123.159, 3.184, 0.130 | 888.445, -114.242, 1.994, 0.051 |
+
+| Figure | tt | slow | fast |
+|---|---:|---:|---:|
+| amplifier fit, largest output error (mV) | 0.065 | 0.070 | 0.052 |
+| ring fit, largest error (Hz) | 7.9 | 9.7 | 9.0 |
+| model sensitivity (kHz/mT) | 1.589 | 1.641 | 1.523 |
+| f_a - f_b at 0 mT, model / transistors (Hz) | 13 / -1 | -8 / -4 | -2 / 8 |
+| f_a - f_b at +120 mT, model / transistors (Hz) | 190,685 / 190,557 | 196,909 / 196,817 | 182,743 / 182,635 |
+| nonlinearity_pct_fs (model) | 0.0079 | 0.0067 | 0.0129 |
+| error_pct | 0.067 | 0.047 | 0.059 |
+
+The planted fault (ring controls swapped) read error_pct 200.06, 200.04 and 200.06 at tt, slow and fast.
+
 ## Repairs of the sign-off cost and corners review
 
 ### Lock test through the search's own trials (S1)
@@ -509,6 +540,27 @@ The clean-clone `.ci/run` of 2b2bf8e (2026-12-24, 8 cores) was green, brovik SIG
 
 The trim bench ran its -40 C and 85 C transients side by side, and the model bench its converter run beside its block runs, so up to 16 ngspice runs shared the 8 cores while the sign-off ran one job a core. ngspice's `rusage` counts elapsed time: the same ring-pair run took 106.4 s alone on one core and 222.9 and 223.1 s when two copies shared a core (tt, by hand, 2026-12-25). Every run that shared a core therefore reported up to twice its CPU, and the 2-thread jobs held cores that the queued benches waited for, so fine started at 57.5 minutes and ended the spec check at 68.4 minutes, and the faults took 7.8 minutes after it. Both commands now run their transients one after another.
 
+### CPU of the sign-off run of 5a9c8f6 (2026-12-25)
+
+With one ngspice run a job, the clean-clone `.ci/run` of 5a9c8f6 on 8 cores took 3,813 s (63.6 minutes): the spec check 3,260 s, the faults 363 s, ring_pair 110 s and the unit tests about 2 minutes. brovik ended SIGNOFF OPEN (only the pending counter and flow rows open, both planted faults caught) and ring_pair SIGNOFF PASS. Its ngspice runs counted 425 CPU-minutes by `rusage` against the 320 of the budget:
+
+| Bench | CPU-minutes | Runs | Iterations | Time points |
+|---|---|---|---:|---:|
+| trim | 303.6 | 15 samples, 19.6 to 21.4 at tt, 20.9 to 21.4 at slow, 18.7 to 19.5 at fast | 14.21M | 3.98M |
+| loop | 19.4 | tt 6.5, slow 6.6, fast 6.4 (5 ns cap) | 906k | 436k |
+| divider fault (loop) | 17.5 | tt, slow, fast | 894k | 430k |
+| ring-control fault (model) | 17.0 | tt, slow, fast | 1.53M | 459k |
+| sweep | 16.3 | tt | 715k | 202k |
+| model | 16.3 | tt 5.7, slow 5.7, fast 4.9 | 1.53M | 459k |
+| convert | 14.5 | tt 4.6, slow 5.3, fast 4.7 | 649k | 189k |
+| fine | 8.2 | tt | 417k | 119k |
+| startup | 5.9 | slow | 266k | 76k |
+| pair (ring_pair) | 4.5 | tt 1.6, slow 1.5, fast 1.4 | 848k | 217k |
+| supply | 1.7 | tt | 74k | 23k |
+| dac, noise, coupling | under 0.1 | DC, .noise and no simulation | | |
+
+The model bench and its fault add 33.3 CPU-minutes. The trim samples cost 20 to 21 CPU-minutes against 23.4 to 30.2 in the run of 679c1f7, whose drift runs shared cores. The bench time-outs hold at least three times these runs: trim 240 minutes, model 40.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
@@ -527,7 +579,7 @@ The two rows mirror each other about the control-source array, so every node of 
 
 ## Runs not made
 
-The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings.
+The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings. The harmonic sweep over every crossing with a package and pad network (S2) and the pair's residue with mismatch samples (S4) were not run; they stay open for the datasheet. The model bench was run at tt alone while it was built, and at the three corners only in the sign-off runs.
 
 ## Open failures
 
