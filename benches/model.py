@@ -344,10 +344,7 @@ def main():
         "error_pct": error_pct(model_full[1] - model_full[2], full_a - full_b),
     }
     print("# figures named model_ are from the real-number model, transistor_ from the whole converter")
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    trim.print_figures(found)
 
 
 if __name__ == "__main__":

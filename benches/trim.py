@@ -207,6 +207,14 @@ def figures(trials, result, drifts):
     }
 
 
+def print_figures(found):
+    """Each figure as 'name = value' for the sign-off; a value that is not finite fails the run."""
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -230,11 +238,7 @@ def main():
         texts.append(run(path, path.with_suffix(".log")))
     drifts = [parse_drift(text) for text in texts]
 
-    found = figures(trials, result, drifts) | {"follow_ratio": ratio, "line_distance_lsb": distance}
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures(trials, result, drifts) | {"follow_ratio": ratio, "line_distance_lsb": distance})
 
 
 if __name__ == "__main__":
