@@ -69,7 +69,7 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 
 In every sample the 1 mT step at the final code moved f_a - f_b by 0.985 to 1.034 of the sensitivity (0.8 to 1.2 allowed), and the difference at the final code lay -0.10 to +0.16 LSB from the line through the search's other trials (±0.3 allowed). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 3,813 s of wall time on 8 cores and its ngspice runs counted about 425 CPU-minutes against a budget of 320 (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted logic fault, and the datasheet.
+That run took 3,813 s of wall time on 8 cores and its ngspice runs counted about 425 CPU-minutes against a budget of 320; the clean-clone run of 0603999 gave the same figures in 3,734 s and about 412 CPU-minutes (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted logic fault, and the datasheet.
 
 ### Model
 

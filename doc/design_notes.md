@@ -561,6 +561,10 @@ With one ngspice run a job, the clean-clone `.ci/run` of 5a9c8f6 on 8 cores took
 
 The model bench and its fault add 33.3 CPU-minutes. The trim samples cost 20 to 21 CPU-minutes against 23.4 to 30.2 in the run of 679c1f7, whose drift runs shared cores. The bench time-outs hold at least three times these runs: trim 240 minutes, model 40.
 
+### CPU of the sign-off run of 0603999 (2026-12-25)
+
+The clean-clone `.ci/run` of 0603999, with the lock check beside the shared lock, took 3,734 s (62.2 minutes) on 8 cores: the spec check 3,176 s and the faults 381 s. It gave every row figure of the run of 5a9c8f6 unchanged, brovik SIGNOFF OPEN (lock passed, only the pending counter and flow rows open, both faults caught) and ring_pair SIGNOFF PASS. Its ngspice runs counted 412 CPU-minutes by `rusage`: trim 289.5 (19.2 to 20.7 a sample at tt, 19.7 to 20.5 at slow, 17.7 to 18.6 at fast), loop 18.9, divider fault 18.7, ring-control fault 17.4, model 17.3 (tt 5.5, slow 6.0, fast 5.8), sweep 15.9, convert 13.8, fine 8.9, startup 5.6, pair 4.3, supply 1.7. Iterations and time points were those of the run of 5a9c8f6 exactly. The model bench and its fault add 34.7 CPU-minutes.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
