@@ -20,6 +20,14 @@ build/model/model_tb.vvp: model/brovik_model.sv benches/model_tb.sv
 	: >$(@D)/model_params.svh
 	iverilog -g2012 -I $(@D) -o $@ model/brovik_model.sv benches/model_tb.sv
 
+# the counter's benches in Icarus, and the counter through the stock OpenROAD flow, by hand in build/
+.PHONY: counter flow
+counter:
+	python3 benches/counter.py
+
+flow:
+	python3 benches/flow.py
+
 # xschem comments out the top cell's .subckt, so it is restored for the upper levels
 $(NETLIST)/%.spice: cells/%.sch
 	@mkdir -p $(@D) build/xschem/$* $(HOME)/.xschem

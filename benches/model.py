@@ -18,6 +18,8 @@ RING_SHARES = [-1.0, -0.5, 0.0, 0.5, 1.0]
 SPAN_MARGIN = 1.25
 LEAST_SPAN_V = 0.005
 MODEL_FIELDS = 49
+# the tester trim's lanes, as benches/tester_tb.sv sets them
+TESTER_OFFSETS = 51
 NUMBER = trim.NUMBER
 MeasureError = trim.MeasureError
 
@@ -287,22 +289,54 @@ def compose(title, header, netlist, body, values=()):
     return "\n".join(lines)
 
 
+def run_icarus(folder, name, sources, options=(), plusargs=()):
+    """Compile sources into folder as name.vvp, run it there, and keep its output in name.log."""
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), *options, "-o", str(binary),
+                               *[str(ROOT / source) for source in sources]],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog failed: {compiled.stdout.strip()[-500:]}")
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)", done.stdout):
+        raise MeasureError(f"vvp failed: {done.stdout.strip()[-500:]}")
+    return done.stdout
+
+
 def icarus(folder, parameters, code=0):
     """The model's testbench in Icarus at one trim code; its printed lines."""
     folder = Path(folder).resolve()
     (folder / "model_params.svh").write_text(svh(parameters))
-    binary = folder / "model_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary),
-                               str(ROOT / "model/brovik_model.sv"), str(ROOT / "benches/model_tb.sv")],
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if compiled.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compiled.stdout.strip()[-500:]}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+trim={code}"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    (folder / "model_tb.log").write_text(done.stdout)
-    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)", done.stdout):
-        raise MeasureError(f"vvp failed: {done.stdout.strip()[-500:]}")
-    return done.stdout
+    return run_icarus(folder, "model_tb", ["model/brovik_model.sv", "benches/model_tb.sv"], plusargs=[f"+trim={code}"])
+
+
+def parse_tester(text):
+    """(offset in LSB, untrimmed code, final trim code, f_a - f_b in Hz at the final code) of every tester search."""
+    rows = [finite((offset, untrimmed, code, diff), "a tester search")
+            for offset, untrimmed, code, diff in re.findall(
+                rf"(?m)^tester ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)]
+    if len(rows) != TESTER_OFFSETS:
+        raise MeasureError(f"the tester run printed {len(rows)} searches, not {TESTER_OFFSETS}")
+    return rows
+
+
+def tester_residuals_mt(rows, sensitivity_hz_per_mt):
+    """Each search's f_a - f_b at its final code, in millitesla."""
+    if sensitivity_hz_per_mt <= 0:
+        raise MeasureError(f"the model's sensitivity is {sensitivity_hz_per_mt:g} Hz/mT")
+    return [row[3] / sensitivity_hz_per_mt for row in rows]
+
+
+def tester(folder, parameters):
+    """The tester trim on the model and the counter in Icarus, one lane an offset; its printed lines."""
+    folder = Path(folder).resolve()
+    # every lane sets its own offset
+    lane = {name: value for name, value in parameters.items() if name != "I_OFFSET"}
+    (folder / "tester_params.svh").write_text(svh(lane).rstrip("\n") + ",\n")
+    return run_icarus(folder, "tester_tb", ["model/brovik_model.sv", "rtl/counter.sv", "benches/tester_tb.sv"],
+                      options=[f"-DI_LSB_FIT={parameters['I_LSB']:.12e}"])
 
 
 def main():
@@ -331,6 +365,8 @@ def main():
     model_zero = at_field(rows, 0.0)
     slope, _ = line(fields, diffs)
 
+    residuals = tester_residuals_mt(parse_tester(tester(folder, parameters)), slope)
+
     found = {f"model_{name}": value for name, value in printed(parameters).items()}
     found |= {
         "model_mop_residual_mv": mop_residual_mv(points, parameters),
@@ -342,8 +378,10 @@ def main():
         "transistor_d120_hz": full_a - full_b,
         "nonlinearity_pct_fs": nonlinearity_pct_fs(fields, diffs),
         "error_pct": error_pct(model_full[1] - model_full[2], full_a - full_b),
+        "tester_searches": len(residuals),
+        "tester_residual_mt": worst(residuals),
     }
-    print("# figures named model_ are from the real-number model, transistor_ from the whole converter")
+    print("# figures named model_ and tester_ are from the real-number model, transistor_ from the whole converter")
     trim.print_figures(found)
 
 

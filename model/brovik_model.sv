@@ -47,7 +47,8 @@ module brovik_model #(
 
   // fold node: hall current, trim and offset
   real i_signal, i_fold;
-  assign i_signal = i_hall + $itor(trim) * I_LSB;
+  // a cast, since Icarus's $itor reads a signed port as unsigned
+  assign i_signal = i_hall + real'(trim) * I_LSB;
   assign i_fold = i_signal + I_OFFSET;
 
   // closed loop: input difference, then the divider sets the output difference

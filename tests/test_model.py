@@ -193,6 +193,24 @@ class Parse(unittest.TestCase):
             with self.assertRaises(model.MeasureError):
                 model.parse_model(bad)
 
+    def test_tester(self):
+        good = "".join(f"tester {-125.3 + 5.013 * k:.4f} {k - 25} {k - 25} {100.0 * (k - 25):.6e}\n" for k in range(51))
+        rows = model.parse_tester(good)
+        self.assertEqual(len(rows), model.TESTER_OFFSETS)
+        self.assertEqual(rows[0][2], -25)
+        lines = good.splitlines()
+        for bad in ("", "\n".join(lines[:-1]), good.replace(lines[3].split()[4], "nan"),
+                    good.replace(lines[7].split()[3], "x")):
+            with self.assertRaises(model.MeasureError):
+                model.parse_tester(bad)
+
+    def test_tester_residuals(self):
+        rows = [[0.0, 0, 0, 1589.0], [1.0, 1, 1, -794.5]]
+        self.assertEqual(model.tester_residuals_mt(rows, 1589.0), [1.0, -0.5])
+        self.assertEqual(model.worst(model.tester_residuals_mt(rows, 1589.0)), 1.0)
+        with self.assertRaises(model.MeasureError):
+            model.tester_residuals_mt(rows, -1589.0)
+
     def test_at_field(self):
         rows = [[0.0, 1.0, 2.0], [120.0, 3.0, 4.0]]
         self.assertEqual(model.at_field(rows, 120.0), [120.0, 3.0, 4.0])
@@ -238,6 +256,30 @@ class Icarus(unittest.TestCase):
         want_a, want_b = self.expected(0.0, 20)
         self.assertAlmostEqual(raised[1], want_a, delta=1e-6 * want_a)
         self.assertAlmostEqual(raised[2], want_b, delta=1e-6 * want_b)
+
+    def test_negative_trim_code_lowers_the_difference(self):
+        zero = model.at_field(self.run_model(0), 0.0)
+        lowered = model.at_field(self.run_model(-20), 0.0)
+        self.assertLess(lowered[1] - lowered[2], zero[1] - zero[2])
+        want_a, want_b = self.expected(0.0, -20)
+        self.assertAlmostEqual(lowered[1], want_a, delta=1e-6 * want_a)
+        self.assertAlmostEqual(lowered[2], want_b, delta=1e-6 * want_b)
+
+    def test_tester_ends_near_each_offset(self):
+        # rings near the typical corner's fit, since the made-up ones give about 4 mT a count; no bend, so that
+        # the residual is the distance from the offset in LSB
+        p = dict(self.PARAMETERS, I_LSB=0.44e-9, Z1=2.0e5, Z2=0.0, Z3=0.0, V_SPAN=0.047, FA0=820e3, FA1=-119e3, FA2=2.6e3, FA3=0.1e3,
+                 FB0=820e3, FB1=-119e3, FB2=2.6e3, FB3=0.1e3)
+        with tempfile.TemporaryDirectory() as folder:
+            rows = model.parse_model(model.icarus(Path(folder), p))
+            searches = model.parse_tester(model.tester(Path(folder), p))
+        slope, _ = model.line([row[0] for row in rows], [row[1] - row[2] for row in rows])
+        residuals = model.tester_residuals_mt(searches, slope)
+        lsb_mt = p["I_LSB"] / (2 * p["I_HALF"] * p["HALL"] / 120)
+        for (offset, _, code, _), residual in zip(searches, residuals):
+            self.assertLessEqual(abs(code - offset), 2.5, msg=f"offset {offset} LSB")
+            self.assertLessEqual(abs(residual), 2.0, msg=f"offset {offset} LSB")
+            self.assertAlmostEqual(residual, (code - offset) * lsb_mt, delta=0.02, msg=f"offset {offset} LSB")
 
     def test_bad_parameter_fails(self):
         with tempfile.TemporaryDirectory() as folder:

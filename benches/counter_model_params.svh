@@ -1,0 +1,21 @@
+// the tt parameters of the model bench's fit in the clean-clone sign-off run of 5a9c8f6, copied from the design notes (Fitted parameters by corner)
+// Z2 and Z3 stay 0: the fit's cubic bend of 0.067 % at full scale moves a window's code by about 0.13 count at 120 mT
+    .I_HALF(3.0881e-6),
+    .HALL(0.019998),
+    .I_OFFSET(-0.0020e-9),
+    .I_LSB(0.4386e-9),
+    .Z1(201.47e3),
+    .Z2(0.0),
+    .Z3(0.0),
+    .R_DIV(2.9998),
+    .V_CM(2.1590),
+    .V_CENTRE(2.1590),
+    .V_SPAN(46.69e-3),
+    .FA0(820.145e3),
+    .FA1(-119.242e3),
+    .FA2(2.574e3),
+    .FA3(0.095e3),
+    .FB0(820.129e3),
+    .FB1(-119.253e3),
+    .FB2(2.592e3),
+    .FB3(0.115e3)

@@ -5,12 +5,12 @@ Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a
 ```
             field                        clk32k ──► clkgen ──► phi1/phi2, hold
               │                                                  │
-  ibias ─► bias ─► magfet (sinks) ─► mop ─► outp ─┬─► ring A ─► shifter ─► ring_a
-                    trim[7:0] ─► trim_dac ─► │    ├─► ring B ─► shifter ─► ring_b
-                                  null pair ─┘ ◄──┴── divider (r = 3)
-                                               ◄──── cmfb (switched capacitor)
-  clk32k ──────────────────────────────────────────────────► shifter ─► clk_ref
-  en ──────────────────────────────────────────────────────► shifter ─► en_n
+  ibias ─► bias ─► magfet (sinks) ─► mop ─► outp ─┬─► ring A ─► shifter ─► ring_a ──┐
+                    trim[7:0] ─► trim_dac ─► │    ├─► ring B ─► shifter ─► ring_b ──┤
+                                  null pair ─┘ ◄──┴── divider (r = 3)              │
+                                               ◄──── cmfb (switched capacitor)     ├─► counter ─► code, valid, status
+  clk32k ──────────────────────────────────────────────────► shifter ─► clk_ref ──┤       ▲
+  en ──────────────────────────────────────────────────────► shifter ─► en_n ─────┘     rst_n
 ```
 
 ## Ports
@@ -18,7 +18,7 @@ Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | avdd | supply | 3.0 to 3.6 V | analog supply |
-| dvdd | supply | 1.08 to 1.32 V | shifters |
+| dvdd | supply | 1.08 to 1.32 V | shifters and counter |
 | vss | ground | 0 V | the only ground, which also taps the substrate |
 | en | in | avdd CMOS | enable, active high |
 | ibias | in | 1 uA into the pin | bias reference from a source on avdd |
@@ -28,6 +28,22 @@ Brovik is a hard-macro magnetic-field-to-frequency converter on IHP SG13G2 for a
 | en_n | out | dvdd CMOS | en through a shifter, active low |
 
 The inputs at avdd level keep the macro free of up-shifters. The integrator drives them from an always-on register bank or through its own shifters.
+
+## Counter
+
+The counter (`rtl/counter.sv`, sg13g2_stdcell on dvdd) turns the two ring clocks into a signed code of f_a - f_b over back-to-back windows of 33 reference cycles (1.007 ms). At tt one count is about 0.63 mT (1.589 kHz/mT from the model bench), and each code is uncertain by up to ±2 counts, since each ring's count is uncertain by one. Every window boundary travels into each ring domain as one toggle through a two-flop synchroniser. There it holds that ring's count and restarts the count, and the code is the difference of the held counts once both ring domains have returned the toggle.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| clk_ref | in | dvdd CMOS | shifted 32.768 kHz reference |
+| ring_a, ring_b | in | dvdd CMOS | shifted ring clocks |
+| en_n | in | dvdd CMOS | shifted enable, active low |
+| rst_n | in | dvdd CMOS | reset, active low, asserted at once and released on the second edge of each clock |
+| code[11:0] | out | dvdd CMOS | count of ring_a minus count of ring_b over the last good window, two's complement, held until the next |
+| valid | out | dvdd CMOS | high for one clk_ref cycle when code takes a good window, about four cycles after the window closes |
+| status | out | dvdd CMOS | set by a window that was not good, cleared with the next valid |
+
+A window is not good when en fell during it, a ring stopped for six reference cycles or more, a ring ran below about 65 kHz (66 counts), the reference stopped for about two cycles or more, or a ring domain had not returned the toggle by the next boundary. The first window after en rises is dropped with status unchanged, because it holds the start-up. The outputs change on the rising edge of clk_ref.
 
 ## Results
 

@@ -489,6 +489,10 @@ The bench then runs the model in Icarus at 49 fields over ±120 mT with 200 peri
 
 **The first planted fault stopped the bench.** The input pair's tail drawn 0.3 um wide in place of 3 um took the fold currents out of the CMFB's range, so the output common mode rose from 2.16 to 2.39 V and the amplifier's output at ±60 mT reached only 0.54 of that at ±120 mT (amplifier run by hand, tt, 2026-12-24). Ring B then ran at about 140 kHz at +120 mT, and the converter run failed its 100-period window, which the sign-off counts as no catch. One ring's MIM loads drawn at another size was estimated from the fitted curves at tt: a ring A 1.85 times as fast as ring B leaves about 0.34 %FS of square-law residue, under the row's 1 %FS, because each ring's square term is small (2.6 kHz against a linear term of 119 kHz at the edge of the fitted span) and only the unequal part of it is left in f_a - f_b. The planted fault is therefore the ring pair's controls swapped in the top netlist, which the block runs that fit the model do not use: at tt the transistors read -190.6 kHz at +120 mT against the model's +190.7 kHz, an error of 200% (`signoff sim` of the patched copy, 2026-12-24).
 
+**The model read a negative trim code as positive.** Icarus's `$itor` of the signed trim port gave 192 for code -64, so every negative code raised f_a - f_b in the model. The model bench ran the model only at code 0, and the model's test only at code +20, so nothing showed until the tester trim's first run ended every search with a negative offset at code -128 (Icarus by hand, tt parameters, 2026-12-25). The model now casts with `real'()`, and its test runs code -20 as well, which fails on the old model.
+
+**Tester trim.** The model bench runs the tester trim on the model and the counter at its corner's fitted parameters (benches/tester_tb.sv): 51 searches at once, one model and counter each, with offsets from -125.3 to +125.35 LSB in steps of 5.013 LSB, so that their fractions of an LSB differ. Each search takes the same bits in the same order as the transistor search, sets each trial code just after a valid, skips the window then running, and keeps the trial bit when the next code is zero or negative (bits 7 to 3) or when the sum of the next four codes is (bits 2 to 0). It prints the model's f_a - f_b at the final code with no field, which the bench turns into millitesla with the model's sensitivity. tester_residual_mt is the worst of the 51, with its sign. At tt it was +0.538 mT (`signoff sim` of the model bench, 2026-12-25), and the run takes about 12 s of Icarus a corner.
+
 ### Fitted parameters by corner
 
 The model's parameters as the `model` bench fitted them in the clean-clone `.ci/run` of 5a9c8f6 (2026-12-25), from the amplifier and ring runs at each corner with the extracted ring pair. The bends are Z2 and Z3 as shares of the linear term at the full-scale hall current, and FA0 to FB3 are in kHz over x = (v - V_CENTRE)/V_SPAN.
@@ -581,9 +585,32 @@ The clean-clone `.ci/run` of 0603999, with the lock check beside the shared lock
 
 The two rows mirror each other about the control-source array, so every node of ring A carries exactly the capacitance of its counterpart in ring B to the last attofarad that the extraction prints.
 
+## Counter
+
+rtl/counter.sv runs back-to-back windows of 33 reference cycles. The close of one window and the open of the next fall on the same reference edge, so one toggle (`window`) carries both into each ring domain through a two-flop synchroniser. Two toggles through two synchronisers could resolve on different ring edges and lose or double an edge between windows. A ring domain holds its count at each change of the toggle, clears its counter and returns the toggle. The reference domain subtracts the held counts once both toggles have come back, and only then may raise valid. Held counts cross into the reference domain unsynchronised, because they stand still from two ring edges after a toggle until the next toggle, a whole window later.
+
+A window gives status in place of valid when en fell in it, when a ring stopped, when a toggle was still out at the next boundary, when a count is below 66 (a ring below two edges a reference cycle, about 65 kHz), or when the reference stopped. The reference domain sees a stopped ring by a ping that each ring domain echoes through its synchroniser: a ping still out after six reference cycles marks the window. A ring domain sees a stopped reference by a beat that the reference domain toggles every cycle: 64 ring edges without it (about two reference cycles at the fastest ring) mark the count that the domain holds. A toggle still out at a boundary holds the windows, because toggling again would bring the ring domain's old answer back as a match. The first window after en rises is dropped with status unchanged. A stop shorter than about six reference cycles, or a ring slow for only part of a window, is not seen.
+
+**A ring that stopped late in a window gave a valid.** With ring A held still from cycle 28 for ten cycles, the ping ran out only after the boundary, when the window had already been closed as good, and the counter gave a valid code of 53 at +120 mT against about 192, with status 0 (counter bench, first cut). A ping that runs out while the closed window's toggle is still out now marks that window bad too.
+
+**A planted slip that a zero-delay run cannot show.** A one-flop synchroniser, or a ring counter cleared on the unsynchronised toggle, behaves in Icarus exactly as the design does, since nothing goes metastable there, so neither can be the planted fault. The planted fault is `||` typed for `&&` where the reference domain decides that both ring domains have answered. Near 820 kHz both rings answer in the same reference cycle, so only the bench's slow and stopped rings show it, and the counter bench counts 8 failures on the patched copy (`signoff sim` of the copy, 2026-12-25).
+
+### Flow
+
+`benches/flow.py` takes the counter through the kit's stock OpenROAD flow with the design folder flow/counter: slang synthesis of rtl/counter.sv, sg13g2_stdcell at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, a 5% derate early and late in the SDC, the clock-tree and repair settings of the flow's traps on this kit (fanout of 8 in the tree, tracks at 0.48 and 0.42 um, a layer adjustment of 0.3, plain fill), on one core. clk_ref is constrained at 30 us and each ring at 500 ns, about twice the fastest ring (888 kHz at zero field at the fast corner plus half of 182.7 kHz at 120 mT, from the model bench of the sign-off run of 5a9c8f6). The three clocks are asynchronous to each other, because every crossing passes a two-flop synchroniser or is a held count read after its toggle came back through one. rst_n and en_n are false paths, since they reach only the reset synchronisers' asynchronous pins and en's synchroniser.
+
+| Figure (flow bench, `signoff sim` of 2026-12-25) | slow | fast |
+|---|---:|---:|
+| worst setup slack (ns) | 497.06 | 498.86 |
+| worst hold slack (ns) | 0.277 | 0.117 |
+
+The route has 0 violations (0 from the detailed router, 0 antenna nets). The block has 681 cells besides fill, 134 of them flip-flops, on 11,563 um2 of cells in a die of 198.1 x 198.1 um (44.8% of the core). The flow took 124 s of wall time and 125 s of CPU on one core. Two runs of the same RTL gave the same database at every step.
+
+**Pins beside the power ring.** With the pin placer's default, Metal3 pins at the left and right edges sat beside the via stacks where the Metal1 rails meet the power ring, and one or two Metal3 spacing violations between VDD and ring_a or clk_ref took the detailed router 27 iterations to clear (165 s of routing, flow by hand). The pins now go on the top and bottom edges only, and the router converges in 3 iterations.
+
 ## Runs not made
 
-The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings. The harmonic sweep over every crossing with a package and pad network (S2) and the pair's residue with mismatch samples (S4) were not run; they stay open for the datasheet. The model bench was run at tt alone while it was built, and at the three corners only in the sign-off runs.
+The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings. The harmonic sweep over every crossing with a package and pad network (S2) and the pair's residue with mismatch samples (S4) were not run; they stay open for the datasheet. The model bench was run at tt alone while it was built, and at the three corners only in the sign-off runs. The counter bench runs the model at the tt parameters only, since no analog corner bears on the logic.
 
 ## Open failures
 
