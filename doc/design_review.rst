@@ -49,7 +49,7 @@ Plan and delay cell
      - With en falling mid-window the counter kept pulsing valid with stale codes, and resumed from frozen counts.
      - moderate
      - Toggle handshake, counters cleared on the synchronised open, valid only when both ring domains answered, status bit, first window after enable dropped.
-     - comes with the counter
+     - counter bench around the model at tt (counter_bench row): en dropped mid-window, each ring held still for ten cycles, each ring below 65 kHz, the reference stopped for ten cycles, 0 of 286 checks failed in the clean-clone ``.ci/run`` of 7a9f8de; planted slip (valid on either ring domain's answer) caught with 8 failures
    * - R8
      - The drift budget used too small a temperature law and left out the correction's own drift, reaching 10.6 mT linear at 3 sigma.
      - moderate
@@ -59,7 +59,7 @@ Plan and delay cell
      - The tester trim that reads the code can reject a trial within two counts of zero and end a further LSB away.
      - moderate
      - A zero code keeps the trial bit, and the last three bits are decided on the sum of four codes.
-     - comes with the counter and the model
+     - tester trim on the model and the counter in the model bench (tester_trim row, 51 offsets across the trim range at each corner): worst residual +0.54 mT at tt, -0.53 at slow, -0.57 at fast in the clean-clone ``.ci/run`` of 7a9f8de
    * - R10
      - Each ring draws 2N C avdd f0, about 2.6 uA, not the budgeted 2.5 uA for both.
      - minor

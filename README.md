@@ -31,7 +31,7 @@ The inputs at avdd level keep the macro free of up-shifters. The integrator driv
 
 ## Counter
 
-The counter (`rtl/counter.sv`, sg13g2_stdcell on dvdd) turns the two ring clocks into a signed code of f_a - f_b over back-to-back windows of 33 reference cycles (1.007 ms). At tt one count is about 0.63 mT (1.589 kHz/mT from the model bench), and each code is uncertain by up to ±2 counts, since each ring's count is uncertain by one. Every window boundary travels into each ring domain as one toggle through a two-flop synchroniser. There it holds that ring's count and restarts the count, and the code is the difference of the held counts once both ring domains have returned the toggle.
+The counter (`rtl/counter.sv`, sg13g2_stdcell on dvdd) turns the two ring clocks into a signed code of f_a - f_b over back-to-back windows of 33 reference cycles (1.007 ms). At tt one count is about 0.63 mT (1.589 kHz/mT, the model's sensitivity in the run of 7a9f8de), and each code is uncertain by up to ±2 counts, since each ring's count is uncertain by one. Every window boundary travels into each ring domain as one toggle through a two-flop synchroniser. There it holds that ring's count and restarts the count, and the code is the difference of the held counts once both ring domains have returned the toggle.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
@@ -47,7 +47,7 @@ A window is not good when en fell during it, a ring stopped for six reference cy
 
 ## Results
 
-The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic; the sign-off marks them "on the schematic" because those blocks are. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V). Every figure below is from the clean-clone `.ci/run` of 5a9c8f6 (2026-12-25), which ended SIGNOFF OPEN (only the pending counter and flow rows are open) for brovik and SIGNOFF PASS for ring_pair.
+The converter rows are judged on the whole converter with the drawn ring pair extracted (capacitance only) and every other block on its schematic; the sign-off marks them "on the schematic" because those blocks are. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs, dvdd 1.08 V) and fast (ff, 3.6 V, 85 C, passives bcs, dvdd 1.32 V). Every figure below is from the clean-clone `.ci/run` of 7a9f8de (2026-12-25), which ended SIGNOFF PASS for brovik and for ring_pair. The converter's figures are those of the earlier runs of 5a9c8f6 and 0603999, whose ngspice runs took the same iterations.
 
 ### Drawn core
 
@@ -78,25 +78,40 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Offset after trim (mT) | ±1 | -0.08 to +0.19 | -0.20 to +0.19 | -0.09 to +0.02 |
-| Trim LSB (mT) | at most 1 | 0.410 to 0.433 | 0.414 to 0.436 | 0.404 to 0.428 |
+| Trim LSB (mT) | at most 1 | 0.409 to 0.432 | 0.413 to 0.435 | 0.404 to 0.427 |
 | Untrimmed offset over the correction range toward it, mean ± 3 sigma | within ±0.77 | -0.39 to +0.46 | -0.37 to +0.44 | -0.42 to +0.49 |
 | Drift from -40 to 85 C with the 27 C code (mT) | at most 10 | 0.48 to 1.03 | 0.46 to 1.06 | 0.55 to 0.92 |
 | Untrimmed offset (mT, reported) | | -8.6 to +11.4 | -8.3 to +11.0 | -9.0 to +11.9 |
 
 In every sample the 1 mT step at the final code moved f_a - f_b by 0.985 to 1.034 of the sensitivity (0.8 to 1.2 allowed), and the difference at the final code lay -0.10 to +0.16 LSB from the line through the search's other trials (±0.3 allowed). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 3,813 s of wall time on 8 cores and its ngspice runs counted about 425 CPU-minutes against a budget of 320; the clean-clone run of 0603999 gave the same figures in 3,734 s and about 412 CPU-minutes (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the counter with its bench, reset and flow rows, the tester trim, the specification's C2MOS stage, the planted logic fault, and the datasheet.
+That run took 4,173 s of wall time on 8 cores and its ngspice runs counted about 430 CPU-minutes against a budget of 320 (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the specification's C2MOS stage, and the datasheet.
 
 ### Model
 
-`model/brovik_model.sv` is a real-number model of the analog path for Icarus: the field, the trim code and en in, f_a, f_b and the two ring clocks out. The `model` bench fits its parameters at each corner from short block runs (the amplifier with the rings held in reset, the extracted ring pair alone at five controls) and compares it with the whole converter at +120 mT. The nonlinearity is the model's, over 49 fields; the agreement is the model's f_a - f_b at +120 mT against the transistors'. Both are from the clean-clone `.ci/run` of 5a9c8f6, with the ring pair extracted and every other block on its schematic.
+`model/brovik_model.sv` is a real-number model of the analog path for Icarus: the field, the trim code and en in, f_a, f_b and the two ring clocks out. The `model` bench fits its parameters at each corner from short block runs (the amplifier with the rings held in reset, the extracted ring pair alone at five controls) and compares it with the whole converter at +120 mT. The nonlinearity is the model's, over 49 fields; the agreement is the model's f_a - f_b at +120 mT against the transistors'. The tester trim runs on the model with the counter: 51 searches with offsets spread over the trim range, each reading the counter's code, a zero code keeping the trial bit and the last three bits decided on the sum of four codes, and the row is the worst residual in millitesla. All three are from the clean-clone `.ci/run` of 7a9f8de, with the block runs on the ring pair extracted and every other block on its schematic.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Nonlinearity over ±120 mT (model) | at most 1 %FS | 0.0079 | 0.0067 | 0.0129 | model |
 | Model against the transistors' f_a - f_b at +120 mT | at most 3 % | 0.067 | 0.047 | 0.059 | model |
+| Tester trim residual, worst of 51 offsets (model and counter) | ±2 mT | +0.54 | -0.53 | -0.57 | model |
 
 The planted fault of the model row, the ring pair's controls swapped in the top netlist, was caught at every corner: the transistors' f_a - f_b at +120 mT changes sign while the model's does not.
+
+### Counter
+
+The counter's rows come from the same run. The counter bench runs rtl/counter.sv around the model at the typical corner's fitted parameters in Icarus, and the flow bench takes it through the kit's stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, the rings constrained at 2 MHz and the reference at 30 us.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the self-checking bench (286 checks) | 0 | 0 | counter |
+| Output bits unknown after reset | 0 | 0 | counter |
+| Routing and DRC violations | 0 | 0 | flow |
+| Worst setup slack, slow / fast (ns) | at least 0 | 497.06 / 498.86 | flow |
+| Worst hold slack, slow / fast (ns) | at least 0 | 0.277 / 0.117 | flow |
+
+The bench sweeps the field over ±120 mT, steps it inside a window and on a boundary, drops en mid-window, stops the reference for ten cycles, holds each ring still for ten cycles and runs each ring below 65 kHz, and checks every code against the model's frequencies within ±2 counts and valid and status against what each window saw. The routed counter has 681 cells besides fill (134 flip-flops) in a die of 198 x 198 um. The planted slip, `||` for `&&` where the reference domain decides that both ring domains have answered, failed 8 of the bench's checks.
 
 ### Outside the sign-off
 
@@ -121,7 +136,7 @@ The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the c
 
     make test
 
-The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`. `make ring-caps` prints the extracted capacitance of each ring node, ring A beside ring B, and `make model` compiles the model with its testbench.
+The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`. `make ring-caps` prints the extracted capacitance of each ring node, ring A beside ring B, `make model` compiles the model with its testbench, `make counter` runs the counter's bench and reset test in build/counter, and `make flow` takes the counter through the OpenROAD flow in build/flow.
 
 ## Documents
 

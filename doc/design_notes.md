@@ -491,7 +491,7 @@ The bench then runs the model in Icarus at 49 fields over ±120 mT with 200 peri
 
 **The model read a negative trim code as positive.** Icarus's `$itor` of the signed trim port gave 192 for code -64, so every negative code raised f_a - f_b in the model. The model bench ran the model only at code 0, and the model's test only at code +20, so nothing showed until the tester trim's first run ended every search with a negative offset at code -128 (Icarus by hand, tt parameters, 2026-12-25). The model now casts with `real'()`, and its test runs code -20 as well, which fails on the old model.
 
-**Tester trim.** The model bench runs the tester trim on the model and the counter at its corner's fitted parameters (benches/tester_tb.sv): 51 searches at once, one model and counter each, with offsets from -125.3 to +125.35 LSB in steps of 5.013 LSB, so that their fractions of an LSB differ. Each search takes the same bits in the same order as the transistor search, sets each trial code just after a valid, skips the window then running, and keeps the trial bit when the next code is zero or negative (bits 7 to 3) or when the sum of the next four codes is (bits 2 to 0). It prints the model's f_a - f_b at the final code with no field, which the bench turns into millitesla with the model's sensitivity. tester_residual_mt is the worst of the 51, with its sign. At tt it was +0.538 mT (`signoff sim` of the model bench, 2026-12-25), and the run takes about 12 s of Icarus a corner.
+**Tester trim.** The model bench runs the tester trim on the model and the counter at its corner's fitted parameters (benches/tester_tb.sv): 51 searches at once, one model and counter each, with offsets from -125.3 to +125.35 LSB in steps of 5.013 LSB, so that their fractions of an LSB differ. Each search takes the same bits in the same order as the transistor search, sets each trial code just after a valid, skips the window then running, and keeps the trial bit when the next code is zero or negative (bits 7 to 3) or when the sum of the next four codes is (bits 2 to 0). It prints the model's f_a - f_b at the final code with no field, which the bench turns into millitesla with the model's sensitivity. tester_residual_mt is the worst of the 51, with its sign. In the clean-clone `.ci/run` of 7a9f8de it was +0.538 mT at tt, -0.529 at slow and -0.566 at fast (model), against the project's row of ±2 mT, and the run takes about 12 s of Icarus a corner.
 
 ### Fitted parameters by corner
 
@@ -569,6 +569,25 @@ The model bench and its fault add 33.3 CPU-minutes. The trim samples cost 20 to 
 
 The clean-clone `.ci/run` of 0603999, with the lock check beside the shared lock, took 3,734 s (62.2 minutes) on 8 cores: the spec check 3,176 s and the faults 381 s. It gave every row figure of the run of 5a9c8f6 unchanged, brovik SIGNOFF OPEN (lock passed, only the pending counter and flow rows open, both faults caught) and ring_pair SIGNOFF PASS. Its ngspice runs counted 412 CPU-minutes by `rusage`: trim 289.5 (19.2 to 20.7 a sample at tt, 19.7 to 20.5 at slow, 17.7 to 18.6 at fast), loop 18.9, divider fault 18.7, ring-control fault 17.4, model 17.3 (tt 5.5, slow 6.0, fast 5.8), sweep 15.9, convert 13.8, fine 8.9, startup 5.6, pair 4.3, supply 1.7. Iterations and time points were those of the run of 5a9c8f6 exactly. The model bench and its fault add 34.7 CPU-minutes.
 
+### CPU of the sign-off run of 7a9f8de (2026-12-25)
+
+The clean-clone `.ci/run` of 7a9f8de, with the lock check beside the shared lock, took 4,173 s (69.6 minutes) on 8 cores: the spec check 3,331 s, the faults 661 s, ring_pair about 100 s and the unit tests 81 s. brovik and ring_pair both ended SIGNOFF PASS, with all three planted faults of brovik caught. Every ngspice run took the iterations and time points of the runs of 5a9c8f6 and 0603999 exactly, and the runs counted about 430 CPU-minutes by `rusage`:
+
+| Bench | CPU-minutes | Runs | Iterations | Time points |
+|---|---|---|---:|---:|
+| trim | 312.2 | 15 samples, 19.1 to 21.6 at tt, 21.7 to 22.7 at slow, 19.4 to 20.3 at fast | 14.21M | 3.98M |
+| loop | 20.5 | tt 6.7, slow 7.2, fast 6.6 | 906k | 436k |
+| model | 17.3 | tt 5.9, slow 6.0, fast 5.4 | 1.53M | 459k |
+| divider fault (loop) | 16.8 | tt, slow, fast | 894k | 430k |
+| ring-control fault (model) | 16.5 | tt, slow, fast | 1.53M | 459k |
+| sweep | 15.5 | tt | 715k | 202k |
+| convert | 15.3 | tt 4.8, slow 5.5, fast 5.1 | 649k | 189k |
+| fine | 8.0 | tt | 417k | 119k |
+| startup | 6.2 | slow | 266k | 76k |
+| supply | 1.8 | tt | 74k | 23k |
+
+The model bench's tester trim adds about 12 s of Icarus a corner, the counter bench 1 s and its fault 1 s, and the flow 107 s of CPU, none of which `rusage` counts. The faults took 661 s against 381 s in the run of 0603999 with two faults: with three faults the loop and model runs of the two analog faults went two corners at a time, so their fast corners ran after the others. The spec check took 155 s longer than in that run for the same iterations. `rusage` counts elapsed time, and the trim samples counted 312 CPU-minutes against 290, so the same work ran about 8% slower; the cause was not found.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
@@ -593,18 +612,18 @@ A window gives status in place of valid when en fell in it, when a ring stopped,
 
 **A ring that stopped late in a window gave a valid.** With ring A held still from cycle 28 for ten cycles, the ping ran out only after the boundary, when the window had already been closed as good, and the counter gave a valid code of 53 at +120 mT against about 192, with status 0 (counter bench, first cut). A ping that runs out while the closed window's toggle is still out now marks that window bad too.
 
-**A planted slip that a zero-delay run cannot show.** A one-flop synchroniser, or a ring counter cleared on the unsynchronised toggle, behaves in Icarus exactly as the design does, since nothing goes metastable there, so neither can be the planted fault. The planted fault is `||` typed for `&&` where the reference domain decides that both ring domains have answered. Near 820 kHz both rings answer in the same reference cycle, so only the bench's slow and stopped rings show it, and the counter bench counts 8 failures on the patched copy (`signoff sim` of the copy, 2026-12-25).
+**A planted slip that a zero-delay run cannot show.** A one-flop synchroniser, or a ring counter cleared on the unsynchronised toggle, behaves in Icarus exactly as the design does, since nothing goes metastable there, so neither can be the planted fault. The planted fault is `||` typed for `&&` where the reference domain decides that both ring domains have answered. Near 820 kHz both rings answer in the same reference cycle, so only the bench's slow and stopped rings show it, and the counter bench counted 8 failures on the patched copy in the clean-clone `.ci/run` of 7a9f8de.
 
 ### Flow
 
 `benches/flow.py` takes the counter through the kit's stock OpenROAD flow with the design folder flow/counter: slang synthesis of rtl/counter.sv, sg13g2_stdcell at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, a 5% derate early and late in the SDC, the clock-tree and repair settings of the flow's traps on this kit (fanout of 8 in the tree, tracks at 0.48 and 0.42 um, a layer adjustment of 0.3, plain fill), on one core. clk_ref is constrained at 30 us and each ring at 500 ns, about twice the fastest ring (888 kHz at zero field at the fast corner plus half of 182.7 kHz at 120 mT, from the model bench of the sign-off run of 5a9c8f6). The three clocks are asynchronous to each other, because every crossing passes a two-flop synchroniser or is a held count read after its toggle came back through one. rst_n and en_n are false paths, since they reach only the reset synchronisers' asynchronous pins and en's synchroniser.
 
-| Figure (flow bench, `signoff sim` of 2026-12-25) | slow | fast |
+| Figure (flow bench, clean-clone `.ci/run` of 7a9f8de) | slow | fast |
 |---|---:|---:|
 | worst setup slack (ns) | 497.06 | 498.86 |
 | worst hold slack (ns) | 0.277 | 0.117 |
 
-The route has 0 violations (0 from the detailed router, 0 antenna nets). The block has 681 cells besides fill, 134 of them flip-flops, on 11,563 um2 of cells in a die of 198.1 x 198.1 um (44.8% of the core). The flow took 124 s of wall time and 125 s of CPU on one core. Two runs of the same RTL gave the same database at every step.
+The route has 0 violations (0 from the detailed router, 0 antenna nets). The block has 681 cells besides fill, 134 of them flip-flops, on 11,563 um2 of cells in a die of 198.1 x 198.1 um (44.8% of the core). The flow took 107 s of wall time and 107 s of CPU on one core in that run (124 s alone by hand, 95 to 111 s on two cores). Two runs of the same RTL gave the same database at every step.
 
 **Pins beside the power ring.** With the pin placer's default, Metal3 pins at the left and right edges sat beside the via stacks where the Metal1 rails meet the power ring, and one or two Metal3 spacing violations between VDD and ring_a or clk_ref took the detailed router 27 iterations to clear (165 s of routing, flow by hand). The pins now go on the top and bottom edges only, and the router converges in 3 iterations.
 
