@@ -56,15 +56,13 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/counter")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # one simulation at a time
-    totals = {"failures": 0, "checks": 0}
+    totals = {}
     for name, (sources, names) in BENCHES.items():
         found, fails = parse(simulate(folder, name, sources), names)
         for line in fails:
             print(line)
-        totals["failures"] += found["failures"]
-        totals["checks"] += found["checks"]
-        if "unknown_outputs" in found:
-            totals["unknown_outputs"] = found["unknown_outputs"]
+        for count_name, value in found.items():
+            totals[count_name] = totals.get(count_name, 0) + value
     print("# failures and checks of both benches; unknown_outputs are the output bits left x or z by reset")
     for name, value in totals.items():
         print(f"{name} = {value}")
