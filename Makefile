@@ -75,10 +75,43 @@ JOBS ?= $(shell nproc)
 ripple: netlists layout
 	signoff sim signoff/brovik.toml ripple --corner slow
 
-# one run a crossing, numbered from the lowest harmonic with ring a first; six lie within 60 mT at tt
-HARMONIC_CROSSINGS ?= 1,2,3,4,5,6
+# one run a crossing: k is the k-th from -120 mT, -k the k-th from +120 mT, 100 + k the k-th nearest zero;
+# every crossing at tt (ten lie within 120 mT there), and at slow and fast the two nearest each end and zero
+HARMONIC_CROSSINGS ?= 1,2,3,4,5,6,7,8,9,10
+HARMONIC_ENDS ?= 1,2,101,102,-2,-1
+HALF_JOBS := $(shell expr \( $(JOBS) + 1 \) / 2)
 harmonics: netlists layout
-	signoff sim signoff/brovik.toml harmonics --corner tt --at crossing_index=$(HARMONIC_CROSSINGS) -j $(JOBS)
+	@mkdir -p build/harmonics
+	signoff sim signoff/brovik.toml harmonics --corner tt --at crossing_index=$(HARMONIC_CROSSINGS) -j $(HALF_JOBS) \
+	  --out build/harmonics/tt >build/harmonics/tt.log 2>&1 & typical=$$!; \
+	signoff sim signoff/brovik.toml harmonics --corner slow,fast --at crossing_index=$(HARMONIC_ENDS) -j $(HALF_JOBS) \
+	  --out build/harmonics/ends >build/harmonics/ends.log 2>&1 & ends=$$!; \
+	wait $$typical; typical_status=$$?; wait $$ends; ends_status=$$?; \
+	cat build/harmonics/tt.log build/harmonics/ends.log; \
+	grep -h "^crossing ring" build/harmonics/*/spec/harmonics/*/run.log; \
+	test $$typical_status = 0 && test $$ends_status = 0
+
+# the pair's square-law residue, nominal and with five mismatch samples, at each corner
+.PHONY: pair-mismatch
+pair-mismatch: layout
+	signoff sim signoff/ring_pair.toml pair --corner tt,slow,fast --samples 5 -j $(JOBS) --out build/pair_mismatch
+	@grep -H "^even_order_pct_fs =" build/pair_mismatch/spec/pair/*/run.log | \
+	  sed -e 's|^build/pair_mismatch/spec/pair/||' -e 's|/run.log:| |'
+
+# supply and ibias currents with en low and with the rings running, and the start-up curve
+.PHONY: current startup-curve plots
+current: netlists layout
+	signoff sim signoff/brovik.toml current --corner tt,slow,fast -j $(JOBS) --out build/current
+
+startup-curve: netlists layout
+	signoff sim signoff/brovik.toml startup --corner tt,slow,fast -j $(JOBS) --out build/startup
+
+# datasheet plots from a run's printed figures (RUN, a sign-off or sim folder); needs matplotlib
+RUN ?= build/signoff/brovik
+RUN_LABEL ?= $(RUN)
+PLOTS ?= transfer,nonlinearity,trim,startup
+plots:
+	python3 benches/plots.py $(RUN) doc --only $(PLOTS) --label "$(RUN_LABEL)"
 
 # each block's shortest bench where the specification's ranges cross
 CROSSINGS := ss_cold,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs

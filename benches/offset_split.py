@@ -82,9 +82,17 @@ def netlist(variant):
     top = re.sub(r"(?m)^\.ends", "\n".join(sources) + "\n.ends", top)
     parts.append(top)
 
-    fixture = (ROOT / "benches/lib/fixture.inc").read_text()
-    parts.append(fixture.replace(".include reference.inc", (ROOT / "benches/lib/reference.inc").read_text()))
+    parts.append(inlined(ROOT / "benches/lib/fixture.inc"))
     return "\n".join(parts) + "\n"
+
+
+def inlined(path):
+    """A bench include with its own includes, which name files beside it, written in place."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.include (\S+)", line.strip())
+        lines.append(inlined(path.parent / match.group(1)) if match else line)
+    return "\n".join(lines)
 
 
 def spiceinit(folder):

@@ -50,6 +50,9 @@ while k < nwin
     let diffs[k] = 0
   end
   let ends[k] = win_stop
+  let window_end_us = 1e6 * (win_stop - t_enable)
+  let window_diff = diffs[k]
+  echo window ends $&window_end_us us after enable diff $&window_diff Hz
   let k = k + 1
 end
 if (na < min_periods + 1) | (nb < min_periods + 1)

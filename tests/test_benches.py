@@ -183,13 +183,13 @@ def harmonics_values(header_lines, crossing):
 
 class HarmonicsBench(unittest.TestCase):
     # the stand-in's ring a, 1 MHz + 800 Hz/mT x (field + 7.3 mT) + 1 Hz/mT2 x field^2, meets 30 x 32.768 kHz here,
-    # the second of six crossings within 60 mT (ring b at 29 x 32.768 kHz comes first)
+    # the fourth of twelve crossings over +-120 mT counted from -120 mT
     CROSSING_MT = (-800 + (800 ** 2 - 4 * (800 * 7.3 + 1e6 - 30 * 32768)) ** 0.5) / 2
 
     def test_free_ring_is_straight(self):
-        code, output, found = harmonics_values([], 2)
+        code, output, found = harmonics_values([], 4)
         self.assertEqual(code, 0, output[-2000:])
-        self.assertEqual(found["found"], 6)
+        self.assertEqual(found["found"], 12)
         self.assertEqual(found["swept"], 1)
         match = re.search(r"crossing ring a harmonic 30 at (\S+) mT", output)
         self.assertIsNotNone(match, output[-2000:])
@@ -200,16 +200,27 @@ class HarmonicsBench(unittest.TestCase):
 
     def test_held_ring_bends_the_difference(self):
         # ring a held at the harmonic over +-1,200 Hz, so +-1.5 mT of field
-        code, output, found = harmonics_values([".param fake_harmonic_hz=1200"], 2)
+        code, output, found = harmonics_values([".param fake_harmonic_hz=1200"], 4)
         self.assertEqual(code, 0, output[-2000:])
         self.assertGreater(found["worst_flat_mt"], 2.0)
         self.assertGreater(found["worst_residual_mt"], 0.2)
         self.assertLess(found["least_slope_ratio"], 0.8)
 
+    def test_picks_from_each_end_and_from_zero(self):
+        # ring a meets 34 x 32.768 kHz at +117.95 mT, last from -120 mT, and 31 x at +12.27 mT, nearest zero;
+        # ring b meets 30 x at +14.12 mT, second nearest zero
+        for pick, ring, harmonic, field in ((-1, "a", 34, 117.95), (101, "a", 31, 12.27), (102, "b", 30, 14.12)):
+            code, output, found = harmonics_values([], pick)
+            self.assertEqual(code, 0, output[-2000:])
+            match = re.search(rf"crossing ring {ring} harmonic {harmonic} at (\S+) mT", output)
+            self.assertIsNotNone(match, output[-2000:])
+            self.assertAlmostEqual(float(match[1]), field, delta=0.02)
+
     def test_missing_crossing_fails(self):
-        code, output, found = harmonics_values([], 9)
-        self.assertTrue(code != 0 or re.search(r"(?m)^\s*Error", output))
-        self.assertNotIn("worst_residual_mt", found)
+        for pick in (13, -13, 113):
+            code, output, found = harmonics_values([], pick)
+            self.assertTrue(code != 0 or re.search(r"(?m)^\s*Error", output))
+            self.assertNotIn("worst_residual_mt", found)
 
 
 def run_trim(header_lines):

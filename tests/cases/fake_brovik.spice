@@ -31,9 +31,17 @@ bra ring_a vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pa))))
 brb ring_b vss v = v(dvdd) * (0.5 + 0.5 * tanh(3 * sin(2 * pi * v(pb))))
 bck clk_ref vss v = v(dvdd) - v(dvdd) * v(clk32k) / v(avdd)
 ben en_n vss v = v(dvdd) * (fake_en_invert + (1 - 2 * fake_en_invert) * v(en) / v(avdd))
+* pin currents that step from their standby to their active values with en
+bavdd avdd vss i = 1e-6 * (fake_standby_avdd_ua + (fake_active_avdd_ua - fake_standby_avdd_ua) * v(en) / v(avdd))
+bdvdd dvdd vss i = 1e-6 * (fake_standby_dvdd_ua + (fake_active_dvdd_ua - fake_standby_dvdd_ua) * v(en) / v(avdd))
 .ends
 
 .subckt sg13g2_inv_1 Y A VDD VSS
 cin A VSS 2f
 rout Y VSS 1meg
+bload VDD VSS i = 1e-6 * fake_load_ua
+.ends
+
+.subckt cap_cmim plus minus w=7u l=7u
+c1 plus minus {1.5e-3 * w * l}
 .ends
