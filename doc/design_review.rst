@@ -181,12 +181,12 @@ The figures of L1 to L6 come from the runs below, all clean-clone runs of ``.ci/
      - ring_pair in the sign-off run of a224a3c (extracted): DRC 0, LVS match with the shifters, pair square-law residue at most 0.134 %FS, coupling 0 fF, SIGNOFF PASS. The same in the sign-off run of 487b496. At the six corner crossings (``make crossings``, 2026-12-24) the nominal converter's zero-field offset was -0.007 to +0.043 mT.
    * - L6, ibias while en is low
      - While en is low the bias shunts ibias to vss, so the integrator's 1 uA keeps flowing unless the integrator gates it.
-     - To be stated in the datasheet.
-     - Open. The datasheet stands in the pending list.
+     - The datasheet states it under Integration and in its current tables, and asks the integrator to switch the ibias source with en.
+     - Current bench at tt, slow and fast (``make current``, 2026-12-25, schematic): 1.003 to 1.004 uA into the ibias pin with en low, against 0.049 to 0.068 uA into avdd.
    * - L6, shifter dvdd current
      - The ring high level (about 0.76 V at fast against a dvdd of 1.32 V, prototype run, schematic) leaves each ring shifter's PMOS partly on, so the shifter draws current from dvdd, and neither the design notes nor the overview "Brovik" state it.
-     - To be stated in the datasheet, outside the 3.3 V rail row.
-     - Open. The datasheet stands in the pending list.
+     - The datasheet states the dvdd pin current running and in standby at each corner, apart from the 3.3 V rail row.
+     - Current bench at tt, slow and fast (``make current``, 2026-12-25, schematic): 0.071, 0.011 and 2.37 uA into dvdd with the rings running, at most 0.0012 uA with en low.
 
 Corners attempt
 ---------------
@@ -225,7 +225,7 @@ The findings C1 to C5 of the review of the corners attempt, with the runs of 202
 Sign-off cost and corners landings
 ----------------------------------
 
-The findings S1 to S6 of the review of the sign-off cost and corners landings, with the runs that cover them. S2 and S4 stay open for the datasheet. Every converter figure here is from the whole converter with the extracted ring pair and every other block on its schematic.
+The findings S1 to S6 of the review of the sign-off cost and corners landings, with the runs that cover them. Every converter figure here is from the whole converter with the extracted ring pair and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,8 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
      - Unit tests of the trim bench: the review's case fails both rules, a stand-in pair held to 0.04 of its difference within 1 kHz (a pull zone narrower than the step) fails, and one case for each rule fails on that rule alone. Trim bench at tt, two samples (``signoff sim``, 2026-12-24): follow ratios of 1.008 and 1.005 of the sensitivity, and -0.061 and +0.003 LSB from the line. Clean-clone ``.ci/run`` of 5a9c8f6, 15 samples at three corners: 0.985 to 1.034 of the sensitivity, -0.10 to +0.16 LSB from the line.
    * - S2, moderate (nonlinearity row)
      - The harmonic study swept six of about twelve crossings, at tt alone and with ideal supplies.
-     - Every crossing at tt and the outer and inner pairs at slow and fast, with avdd and vss through a package and pad network.
-     - Open, for the datasheet.
+     - Every crossing over ±120 mT at tt and the two nearest each end and the two nearest zero at slow and fast, with avdd and vss through a package and pad network (3 nH and 1.3 ohm each, 49 pF of on-chip decoupling), each sweep centred on a crossing placed again from a point measured at it.
+     - ``make harmonics`` (2026-12-25, 22 runs, schematic): ten crossings at tt and six each at slow and fast, no flat step, local slope 0.990 to 1.003 of the sensitivity, largest residual from the local line 0.067 mT, 413 CPU-minutes (the design notes, section Reference harmonics through the package).
    * - S3, moderate (offset and pulling rows)
      - The ring_coupling row allowed 0.05 fF, which allows about ±0.08 mT of lock range.
      - The row is at most 0.025 fF, and the README says so.
@@ -250,7 +250,7 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
    * - S4, moderate (pair row)
      - The pair bench runs the drawn pair nominal with an ideal antisymmetric drive, so the rings are equal by construction.
      - The pair's square-law residue with five mismatch samples at each corner, as a make target outside CI.
-     - Open, for the datasheet.
+     - ``make pair-mismatch`` (2026-12-25, extracted pair): 0.002 to 0.122 %FS over the 15 samples, worst at fast, against 0.035 to 0.134 %FS nominal and 1 %FS allowed (the design notes, section Ring pair with mismatch).
    * - S5, minor (phase margin row)
      - The loop bench held the null pair's gates at 1.8 V from ideal sources in place of the trim ladder.
      - The trim ladder at code 0 drives the null pair in the loop bench, its pins through 10 kOhm as in the converter's fixture. The bench's step cap went from 10 ns to 5 ns, since with the ladder in place the 10 ns run stopped at tt with 'timestep too small' (design notes, section Loop bench with the trim ladder).

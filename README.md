@@ -85,7 +85,7 @@ The trim bench gave a value for all 15 mismatch samples (5 at each corner):
 
 In every sample the 1 mT step at the final code moved f_a - f_b by 0.985 to 1.034 of the sensitivity (0.8 to 1.2 allowed), and the difference at the final code lay -0.10 to +0.16 LSB from the line through the search's other trials (±0.3 allowed). The trim ladder's steps over every code, sample and corner were 0.25 to 1.30 LSB (limits at least 0 and at most 2 LSB), the trim sign held at every corner, and the planted divider fault was caught by the phase-margin row. The resolution in 10 Hz, an estimate from .noise of the schematic blocks and one schematic delay cell, was 56.2 to 59.5 uT against a stretch aim of 20 uT, and is not met.
 
-That run took 4,173 s of wall time on 8 cores and its ngspice runs counted about 430 CPU-minutes against a budget of 320 (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget, the specification's C2MOS stage, and the datasheet.
+That run took 4,173 s of wall time on 8 cores and its ngspice runs counted about 430 CPU-minutes against a budget of 320 (each sign-off job holds one core, and `rusage` counts elapsed time); the converter costs 0.40 CPU-seconds and about 380 Newton iterations a simulated microsecond at tt, and the ring pair alone (extracted, pair bench at reltol 1e-4) 0.16 to 0.20 s and 495 to 556 iterations. The design notes give each bench's CPU. The open items stand in `signoff/pending`: the CPU budget and the specification's C2MOS stage.
 
 ### Model
 
@@ -115,14 +115,27 @@ The bench sweeps the field over ±120 mT, steps it inside a window and on a boun
 
 ### Outside the sign-off
 
-These runs are make targets whose results the design notes record (section Corners closed), each on the extracted ring pair and the other blocks' schematics:
+These runs are make targets whose results the design notes record (sections Corners closed and Datasheet studies), each on the extracted ring pair and the other blocks' schematics:
 
 | Target | What it runs | Result (runs of 2026-12-24 on the circuits of 6d1e4fd) |
 |---|---|---|
 | `make crossings` | each block's shortest bench at ss with typical passives and -40 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, ss with bcs and ff with wcs passives | every row met: sensitivity 1.511 to 1.683 kHz/mT, phase margin 85.9 to 96.7 deg, start-up 183.1 to 213.6 us, pair residue at most 0.077 %FS |
-| `make harmonics` | f_a - f_b at 0.5 mT steps over ±2 mT around each field within ±60 mT where a ring meets a multiple of 32.768 kHz, at tt | six crossings, no flat step, each within 0.026 mT of its own line |
 | `make offset-split` | one mismatch sample's untrimmed offset split by source (SEED, TEMP) | samples 1 and 2 at tt: shares add up to the trim bench's untrimmed offsets within 0.04 mT, no systematic part, the rings' NMOS loads the largest share |
 | `make ripple` | f_a - f_b over windows of any phase at ±120 mT at slow | windows of any phase move the difference by up to 0.20 mT, so windows stay whole reference cycles |
+
+The studies that the datasheet states ran on 2026-12-25 on the circuits of 52bbd31, which are those of 7a9f8de, with the benches of 492ffea:
+
+| Target | What it runs | Result |
+|---|---|---|
+| `make harmonics` | f_a - f_b at 0.5 mT steps over ±2 mT about each field over ±120 mT where a ring meets a multiple of 32.768 kHz, with avdd and vss through a package and pad network: every crossing at tt, the two nearest each end and the two nearest zero at slow and fast | 22 crossings, no flat step, local slope 0.990 to 1.003 of the sensitivity, largest residual 0.067 mT (schematic), 413 CPU-minutes |
+| `make pair-mismatch` | the pair bench nominal and with five mismatch samples at each corner | square-law residue 0.002 to 0.122 %FS with mismatch, 0.035 to 0.134 nominal (extracted) |
+| `make current` | avdd, dvdd and ibias pin currents with en low, running, and after en falls, at each corner | avdd 21.50 to 21.53 uA running and 0.049 to 0.068 uA with en low, dvdd 0.011 to 2.37 uA running, ibias 1.00 uA either way (schematic) |
+| `make startup-curve` | the start-up bench at each corner | 213.6 us at tt, 244.1 at slow (the row's corner), 183.1 at fast, each to 1% of the final difference at +120 mT (schematic) |
+| `make plots` | the datasheet's plots from a run folder's printed figures (RUN, RUN_LABEL), with matplotlib | doc/transfer.png, nonlinearity.png and trim.png from CI 7a9f8de, doc/startup.png from the start-up runs above, doc/counter_layout.png from the flow of CI 7a9f8de |
+
+## Release
+
+`signoff run --release` on both configurations, in a clone of 52bbd31 with the locked limits beside it (2026-12-25, 8 cores), ended SIGNOFF PASS for ring_pair and for brovik (23 of 23 rows and 3 of 3 faults). Its bars cover only the command's own checks, and the open items of `signoff/pending` are the project's own. Two of them would block a release today: the rings are not the specification's C2MOS current-starved stage (ring_c2mos, four recorded attempts), and the sign-off needs about 430 CPU-minutes against its budget of 320 (cpu_budget, three recorded attempts). Only the ring pair is drawn, so the other blocks' figures are from schematics with estimated wire loads.
 
 ## Use
 
@@ -136,9 +149,10 @@ The tests (`signoff run` on every configuration, `signoff/brovik.toml` for the c
 
     make test
 
-The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make offset-split` and `make ripple`. `make ring-caps` prints the extracted capacitance of each ring node, ring A beside ring B, `make model` compiles the model with its testbench, `make counter` runs the counter's bench and reset test in build/counter, and `make flow` takes the counter through the OpenROAD flow in build/flow.
+The recorded studies outside the sign-off (above) run with `make crossings`, `make harmonics`, `make pair-mismatch`, `make current`, `make startup-curve`, `make offset-split` and `make ripple`, and `make plots` draws the datasheet's plots from a run folder. `make ring-caps` prints the extracted capacitance of each ring node, ring A beside ring B, `make model` compiles the model with its testbench, `make counter` runs the counter's bench and reset test in build/counter, and `make flow` takes the counter through the OpenROAD flow in build/flow.
 
 ## Documents
 
+- `doc/datasheet.md` is the macro's datasheet: pins, electrical characteristics over the corners, the transfer curve, trim, start-up, supply current and duty cycling, the harmonic and mismatch studies, layout and integration.
 - `doc/design_notes.md` keeps each design failure with its cause and fix.
 - `doc/design_review.rst` keeps the review findings on the plan, the delay cell, the first landing (L1 to L6), the corners attempt (C1 to C5) and the sign-off cost and corners landings (S1 to S6) with their fixes and the runs that cover them.

@@ -408,7 +408,7 @@ Each block's shortest bench ran once where the specification's ranges cross, wit
 
 No block stopped working and no row was missed at a crossing, so no crossing was added to the sign-off. The ladder's LSB in millivolts follows rhigh (2.43 mV at ff_hot_low to 4.62 mV at tt_wcs), and the null pair's degeneration, also rhigh, takes that out of the correction; the trim LSB in millitesla was not run at the crossings, since the trim bench runs only at the three sign-off corners. The trim, sweep and fine benches were not run at the crossings. The first crossing runs, on the schematic of 30a92c8 with the earlier bias and CMFB, gave figures in the same ranges.
 
-### Reference harmonics (`make harmonics`)
+### Reference harmonics with ideal supplies
 
 Each ring's frequency at zero, -120 and +120 mT gives a quadratic from which the deck places every field within ±60 mT where a ring meets a multiple of 32.768 kHz, and it then measures f_a - f_b at 0.5 mT steps over ±2 mT around each, one run a crossing (tt, six runs of 2.24 ms of simulated time, each about 1,100 s of CPU and 830k iterations). At tt the rings run at 821.35 kHz at zero field and move 794 Hz/mT each, so ring A meets the 24th, 25th and 26th harmonics and ring B the same ones at mirrored fields:
 
@@ -421,7 +421,7 @@ Each ring's frequency at zero, -120 and +120 mT gives a quadratic from which the
 | A, 26 (851.968 kHz) | +38.53 | +40.07 | 0.9991 | 0.015 | 0.04 mT away, -33 Hz |
 | B, 26 | -38.49 | -40.00 | 0.9978 | 0.018 | 0.01 mT away, -5 Hz |
 
-No flat step was found. Every crossing's nine points lie within 0.026 mT of their own straight line, with a slope within 0.3% of the sensitivity (1.588 kHz/mT). A ring held at a harmonic reads exactly that harmonic, and the point nearest each crossing read its ring's own slope times its distance from the crossing, so no lock is wider than about ±0.07 mT at four of the crossings and ±0.2 mT at the other two; a narrower lock would not show at 0.5 mT steps. The found crossings lie about 1.5 mT nearer zero than predicted, because both rings ran about 1.3 kHz (0.16%) slower in the stepped points than in the three windows at the start of the run. That shift is common to both rings and cancels in f_a - f_b. Note that the 25th harmonic lies within about 1 mT of zero field at tt, inside the trim range, where no lock was seen. The slow and fast corners were not swept.
+No flat step was found. Every crossing's nine points lie within 0.026 mT of their own straight line, with a slope within 0.3% of the sensitivity (1.588 kHz/mT). A ring held at a harmonic reads exactly that harmonic, and the point nearest each crossing read its ring's own slope times its distance from the crossing, so no lock is wider than about ±0.07 mT at four of the crossings and ±0.2 mT at the other two; a narrower lock would not show at 0.5 mT steps. The found crossings lie about 1.5 mT nearer zero than predicted, because both rings ran about 1.3 kHz (0.16%) slower in the stepped points than in the three windows at the start of the run. That shift is common to both rings and cancels in f_a - f_b. Note that the 25th harmonic lies within about 1 mT of zero field at tt, inside the trim range, where no lock was seen. This study, with ideal supplies, within ±60 mT and at tt alone, was followed by the one with the package network over the whole range at three corners (section Reference harmonics through the package).
 
 ### Untrimmed offset by source (`make offset-split`)
 
@@ -588,6 +588,26 @@ The clean-clone `.ci/run` of 7a9f8de, with the lock check beside the shared lock
 
 The model bench's tester trim adds about 12 s of Icarus a corner, the counter bench 1 s and its fault 1 s, and the flow 107 s of CPU, none of which `rusage` counts. The faults took 661 s against 381 s in the run of 0603999 with two faults: with three faults the loop and model runs of the two analog faults went two corners at a time, so their fast corners ran after the others. The spec check took 155 s longer than in that run for the same iterations. `rusage` counts elapsed time, and the trim samples counted 312 CPU-minutes against 290, so the same work ran about 8% slower; the cause was not found.
 
+### CPU of the release run of 52bbd31 (2026-12-25)
+
+`signoff run --release` of brovik in a clone of 52bbd31, whose circuits and sign-off benches are those of 7a9f8de, ran every row and fault of the sign-off in 2,826 s for the rows and 612 s for the faults on 8 cores, and ended SIGNOFF PASS. Each ngspice run took exactly the iterations and time points of the same run in the clean-clone `.ci/run` of 7a9f8de, yet `rusage`, which counts elapsed time, gave 16% less:
+
+| Bench | Runs | CPU-minutes, release run of 52bbd31 | CPU-minutes, `.ci/run` of 7a9f8de | Iterations | Time points |
+|---|---:|---:|---:|---:|---:|
+| trim | 45 | 261.1 | 312.2 | 14,211,362 | 3,977,886 |
+| loop | 3 | 16.9 | 20.5 | 906,346 | 435,818 |
+| divider fault (loop) | 3 | 15.3 | 16.8 | 893,776 | 429,622 |
+| model | 9 | 14.8 | 17.3 | 1,527,523 | 459,427 |
+| ring-control fault (model) | 9 | 14.7 | 16.5 | 1,527,591 | 459,470 |
+| sweep | 1 | 13.5 | 15.5 | 714,660 | 202,145 |
+| convert | 3 | 12.5 | 15.3 | 648,580 | 188,990 |
+| fine | 1 | 7.2 | 8.0 | 417,424 | 119,099 |
+| startup | 1 | 4.9 | 6.2 | 265,605 | 76,302 |
+| supply | 1 | 1.5 | 1.8 | 73,845 | 22,795 |
+| all | 76 | 362.5 | 430.1 | | |
+
+The budget of 320 CPU-minutes is missed in both, so cpu_budget stays open. The fixture split of 492ffea (the fixture's avdd source apart from the converter's other sources and from the counter-input cells, so that the package and current benches can share them) left the sign-off decks' netlists in the same order: the supply bench at tt and the startup bench at slow, run again with `signoff sim`, took the same iterations and printed the same figures.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
@@ -627,9 +647,106 @@ The route has 0 violations (0 from the detailed router, 0 antenna nets). The blo
 
 **Pins beside the power ring.** With the pin placer's default, Metal3 pins at the left and right edges sat beside the via stacks where the Metal1 rails meet the power ring, and one or two Metal3 spacing violations between VDD and ring_a or clk_ref took the detailed router 27 iterations to clear (165 s of routing, flow by hand). The pins now go on the top and bottom edges only, and the router converges in 3 iterations.
 
+## Datasheet studies
+
+These runs are make targets outside the sign-off, run on 2026-12-25 on the circuits of 52bbd31 with the benches of 492ffea, each on the extracted ring pair and every other block's schematic. Each figure names its target.
+
+### Reference harmonics through the package (`make harmonics`, S2)
+
+The harmonics deck feeds avdd and vss through a package and pad network (benches/lib/package.inc) in place of the fixture's ideal avdd source:
+
+| Part | Value | Reason |
+|---|---|---|
+| package lead and bond wire, each of avdd and vss | 3 nH and 0.3 ohm | a QFN lead and a 2 mm gold bond wire at about 1 nH/mm |
+| avdd pad | 1 pF to vss | an 80 um pad over the substrate, since the kit's bondpad cell holds no capacitance |
+| pad, clamp and on-chip rail to the macro, each rail | 1 ohm | about 1 mm of wide rail |
+| on-chip decoupling beside the macro | eight 64 x 64 um cap_cmim, 49 pF at typical | the least that the datasheet asks |
+
+The die's vss is the bench's ground, so the 1.2 V rail, the clock and the enable are referenced to it, as an on-chip regulator, oscillator and register would be, and the avdd and vss leads carry the macro's current in series. The regulator and its board capacitor are an ideal source at the package pins. The clock then reaches the rings through the control and through the avdd-vss bounce of every CMFB and clock-generator edge.
+
+Each run measures each ring at zero, -120 and +120 mT and places every field over ±120 mT where a ring meets a multiple of 32.768 kHz from the quadratic through them. It then measures the chosen crossing once at its predicted field, places it again from that point, and measures f_a - f_b at 0.5 mT steps over ±2 mT about it. Every crossing was run at tt (ten), and at slow and fast the two nearest each end of the range and the two nearest zero (six each).
+
+| Corner | Ring, harmonic | Predicted (mT) | Placed (mT) | Local slope over the sensitivity | Largest residual (mT) | Points within 40 Hz of the harmonic | Next nearest point (Hz) | CPU (s) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | A, 23 | -85.48 | -84.54 | 1.0000 | 0.055 | 0 | 384 | 1111 |
+| tt | B, 27 | -79.57 | -80.62 | 0.9977 | 0.040 | 1 | 405 | 1083 |
+| tt | A, 24 | -44.06 | -42.51 | 0.9999 | 0.021 | 1 | 367 | 1085 |
+| tt | B, 26 | -38.47 | -40.04 | 1.0001 | 0.028 | 1 | 354 | 1090 |
+| tt | A, 25 | -2.72 | -0.96 | 1.0004 | 0.010 | 1 | 351 | 1174 |
+| tt | B, 25 | +2.73 | +0.94 | 1.0012 | 0.009 | 1 | 367 | 1173 |
+| tt | A, 26 | +38.51 | +40.08 | 1.0035 | 0.011 | 0 | 361 | 1138 |
+| tt | B, 24 | +44.02 | +42.56 | 1.0007 | 0.015 | 0 | 304 | 1172 |
+| tt | A, 27 | +79.66 | +80.60 | 1.0016 | 0.039 | 1 | 335 | 1210 |
+| tt | B, 23 | +85.40 | +84.56 | 1.0034 | 0.034 | 0 | 383 | 1188 |
+| slow | B, 26 | -102.29 | -103.09 | 0.9986 | 0.057 | 0 | 400 | 1082 |
+| slow | A, 21 | -97.50 | -96.50 | 0.9960 | 0.049 | 0 | 388 | 1095 |
+| slow | A, 23 | -17.78 | -15.05 | 0.9993 | 0.019 | 0 | 354 | 1104 |
+| slow | B, 23 | +17.79 | +15.03 | 0.9995 | 0.011 | 1 | 388 | 1089 |
+| slow | B, 21 | +97.52 | +96.55 | 1.0015 | 0.060 | 0 | 409 | 1208 |
+| slow | A, 26 | +102.27 | +103.06 | 1.0018 | 0.067 | 0 | 429 | 1220 |
+| fast | A, 25 | -90.67 | -92.24 | 0.9904 | 0.035 | 0 | 310 | 1138 |
+| fast | B, 29 | -82.02 | -80.38 | 0.9954 | 0.042 | 0 | 283 | 997 |
+| fast | A, 27 | -1.85 | -5.01 | 0.9978 | 0.007 | 0 | 300 | 1093 |
+| fast | B, 27 | +1.84 | +5.18 | 0.9977 | 0.011 | 0 | 308 | 1071 |
+| fast | A, 29 | +81.87 | +80.19 | 1.0022 | 0.042 | 0 | 353 | 1084 |
+| fast | B, 25 | +90.82 | +92.09 | 0.9961 | 0.036 | 1 | 334 | 1185 |
+
+No crossing shows a flat step or a bend. At every crossing the local slope of f_a - f_b lies within 1% of the sensitivity (0.990 to 1.003), and no point lies more than 0.067 mT from the crossing's own straight line. A ring held at a harmonic reads exactly that harmonic, and at most one point of each crossing (the one at the placed field) read within 40 Hz of it, while the points 0.5 mT away read 283 to 429 Hz off, their ring's own slope times the distance. So no lock reaches 0.5 mT from any crossing. A lock narrower than that would fall between the points, and the trim bench's lock test and the pulling row cover the crossings near zero field. The largest residuals, 0.034 to 0.067 mT, come beyond ±80 mT, and those within ±45 mT are at most 0.028 mT. The six crossings at tt that the study with ideal supplies also swept (section Reference harmonics with ideal supplies) lie within 0.08 mT of where it found them, so the package network moved nothing that the sweep resolves.
+
+The 22 runs took 413 CPU-minutes by rusage (1,000 to 1,220 s each, 823k to 947k iterations and 235k to 272k time points), on 8 cores with one run a core, in 59 minutes of wall time.
+
+**The predicted crossings missed the sweep at slow.** In the first runs the sweep was centred on the crossing that the quadratic through the first three windows predicts. The rings run up to 0.3% slower in the stepped points than in those windows, so at slow ring A's 23rd harmonic, predicted at -17.78 mT, still lay 617 Hz above the point at the sweep's upper end, about 0.8 mT outside it (first `make harmonics`, slow, stopped after its first round). Each run now measures the ring once at the predicted field and centres the sweep on the field that its local slope gives from there. The crossings then moved by 0.8 to 3.3 mT, the most at fast near zero field (±1.85 to ±5.0 mT).
+
+**A free ring counted as flat.** With the sweep centred on a measured crossing, the point at its centre reads the harmonic even when the ring runs free, and the first count of points near the harmonic reported that as 0.5 mT of flat step (stand-in test). The flat width is now the points near the harmonic beyond the first, times the step.
+
+### Ring pair with mismatch (`make pair-mismatch`, S4)
+
+The pair bench runs the extracted ring pair alone with the controls that ±120 mT give at each corner, nominal and with five fixed-seed mismatch samples at each corner (`signoff sim` with `--samples 5`). The square-law residue is the difference at zero control against the mean of the differences at the two full controls, per 120 mT of output, so the pair's own offset drops out of it.
+
+| Corner | Nominal (%FS) | Samples 1 to 5 (%FS) | Offset f_a - f_b at zero control, samples (Hz) | Tuning, samples (Hz/mV) |
+|---|---:|---|---|---|
+| tt | 0.054 | 0.013, 0.052, 0.007, 0.004, 0.002 | +817, +208, +9,313, -1,906, +2,283 | 2,525 to 2,541 |
+| slow | 0.035 | 0.039, 0.044, 0.002, 0.005, 0.008 | +248, +155, +8,956, -1,993, +2,850 | 2,673 to 2,691 |
+| fast | 0.134 | 0.011, 0.122, 0.006, 0.024, 0.019 | +1,414, +322, +9,809, -1,697, +1,758 | 2,423 to 2,436 |
+
+The worst sample is 0.122 %FS (fast, sample 2), against the pair row's 1 %FS. Every sample lies within the range of the nominal pair, which the review read as the solver's scatter, because with an ideal antisymmetric drive the nominal rings are equal by construction (nominal offsets of -107, +69 and -241 Hz are the same scatter). Mismatch therefore leaves no square-law residue that this bench resolves, although it moves each pair's offset by up to 9.8 kHz (about 6 mT at the converter's sensitivity), which the trim takes out, and its tuning gain by at most 0.6%. No sample is over 1 %FS, so nothing is listed. The 18 runs took 29.9 CPU-minutes by rusage (85 to 114 s each, 265k to 296k iterations), two at a time beside the harmonic runs.
+
+### Supply current in standby and running (`make current`)
+
+The current bench (benches/current.sp) runs the whole converter with the fixture's sources and its counter-input cells on a dvdd source of their own, so that each source carries one pin. The avdd pin's current is the source's less the bench reference's branch into ibias, and the ibias pin's is the voltage across the reference's 10 kOhm of pad wiring. It averages each over whole reference cycles: five with en low from power-up, four or five with the rings running at zero field after the start-up settling, and four from the second cycle after en falls again.
+
+| Current (uA) | tt | slow | fast |
+|---|---:|---:|---:|
+| avdd pin, en low from power-up | 0.061 | 0.049 | 0.068 |
+| avdd pin, running | 21.503 | 21.529 | 21.508 |
+| avdd pin, 2 to 6 cycles after en falls | 0.077 | 0.209 | 0.069 |
+| dvdd pin, en low | 0.0003 | 0.0002 | 0.0012 |
+| dvdd pin, running | 0.071 | 0.011 | 2.372 |
+| counter-input cells, running | 0.250 | 0.016 | 1.260 |
+| ibias pin, en low | 1.003 | 1.003 | 1.004 |
+| ibias pin, running | 1.002 | 1.002 | 1.003 |
+
+The avdd pin and the ibias pin add up to 22.51 uA at tt, the supply bench's rail current. The dvdd pin at fast, 2.37 uA, is mostly the ring shifters, whose PMOS the rings' high level leaves partly on there. A review run of the extracted pair alone at fast gave 3.6 uA for the shifters, with bench controls in place of the amplifier's, and the difference was not studied further. The three runs took 10.9 CPU-minutes by rusage (207 to 234 s, 154k to 171k iterations).
+
+**The stand-in's enable pin was still falling in the first standby window.** The first cut read standby after en fell from the first cycle after the fall, and on the stand-in, whose en pin charges 1 nF through 10 kOhm, it read 3.010 uA against 3.000 (unit test). The window now starts at the second cycle after the fall, and the deck fails if en is still above a tenth of avdd there.
+
+### Start-up at three corners (`make startup-curve`)
+
+The start-up bench now echoes each sliding window's end and f_a - f_b, which the datasheet's plot reads. At the three corners it gave 213.6 us at tt, 244.1 us at slow and 183.1 us at fast. The slow run took exactly the iterations of the sign-off's (265,605) and printed the same figure, so the echo changed nothing. The three runs took 18.3 CPU-minutes by rusage (355 to 375 s, 266k to 274k iterations).
+
+### CPU of the datasheet studies
+
+| Target | Runs | CPU-minutes by rusage | Wall time on 8 cores |
+|---|---:|---:|---|
+| `make harmonics` | 22 | 413.1 | 59 minutes |
+| `make pair-mismatch` | 18 | 29.9 | about 17 minutes, two at a time beside the harmonic runs |
+| `make current` | 3 | 10.9 | 4 minutes |
+| `make startup-curve` | 3 | 18.3 | 13 minutes, two at a time |
+
+The first harmonic runs, stopped when the slow crossings were seen to lie outside their sweeps, finished eight runs of about 16 CPU-minutes each (four at tt, four at slow) and left eight more unfinished.
 ## Runs not made
 
-The reference-harmonic sweep was run at tt only, not at slow and fast. The trim, sweep and fine benches were not run at the corner crossings. The harmonic sweep over every crossing with a package and pad network (S2) and the pair's residue with mismatch samples (S4) were not run; they stay open for the datasheet. The model bench was run at tt alone while it was built, and at the three corners only in the sign-off runs. The counter bench runs the model at the tt parameters only, since no analog corner bears on the logic.
+At slow and fast the reference-harmonic sweep covered six of the twelve and ten crossings, as the review asked, not all of them. The trim, sweep and fine benches were not run at the corner crossings. The pair's residue with mismatch was run on the ring pair alone, not on the whole converter. The counter's own dvdd current was not simulated; the datasheet gives OpenROAD's estimate. The model bench was run at tt alone while it was built, and at the three corners only in the sign-off runs. The counter bench runs the model at the tt parameters only, since no analog corner bears on the logic.
 
 ## Open failures
 
