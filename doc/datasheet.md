@@ -139,7 +139,7 @@ After en rises, the bias, the amplifier and the CMFB settle and the rings leave 
 
 ## Supply current and duty cycling
 
-The macro draws its current from avdd through mirrors of the 1 uA on ibias, so its running current hardly moves with corner. Each ring shifter's input sits at the ring's high level of 0.74 to 0.96 V, which leaves the shifter's PMOS partly on at the fast corner, and that is most of the dvdd current there. The figures below are from the current bench (study runs of 492ffea, schematic), which averages each pin's current over whole reference cycles: with en low from power-up, with the rings running at zero field, and again from the second to the sixth cycle after en falls.
+The macro draws its current from avdd through mirrors of the 1 uA on ibias, so its running current hardly moves with corner. Each ring shifter's input sits at the ring's high level of 0.74 to 0.96 V, which leaves the shifter's PMOS partly on at the fast corner, and that is most of the dvdd current there (a review run of the extracted pair alone, with bench controls, gave 3.6 uA for the two ring shifters at fast). The figures below are from the current bench (study runs of 492ffea, schematic), which averages each pin's current over whole reference cycles: with en low from power-up, with the rings running at zero field, and again from the second to the sixth cycle after en falls.
 
 | Current | tt | slow | fast | Unit |
 |---|---|---|---|---|
@@ -203,14 +203,14 @@ The ring pair core (4,824 um2) holds both rings with their controlled sources, M
 
 ## Release status
 
-`signoff run --release` on both configurations (a clone of 52bbd31 with the locked limits beside it, 2026-12-25, 8 cores) ended SIGNOFF PASS: ring_pair with DRC, LVS, extraction, its three rows and its layout fault, and brovik with 23 of 23 rows and 3 of 3 planted faults (2,826 s for the rows and 612 s for the faults). The command's release bars cover only its own checks. The customer's specification also holds a release while a named part is not built or a row is not met, and the project's open items below do that today.
+`signoff run --release` on both configurations (a clone of 52bbd31 with the locked limits beside it, 2026-12-25, 8 cores) ended SIGNOFF PASS: ring_pair with DRC, LVS, extraction, its pair and coupling rows and its layout fault, and brovik with 23 of 23 rows and 3 of 3 planted faults (2,826 s for the rows and 612 s for the faults). The command's release bars cover only its own checks. The customer's specification also holds a release while a named part is not built or a row is not met, and the project's open items below do that today.
 
 ## Open items
 
 | Item | Why it is open |
 |---|---|
 | ring_c2mos | The rings use a current-steered differential stage. Four recorded attempts at the specification's C2MOS current-starved stage cost 1.7 to 11.5 times the landed stage's CPU a ring period, over the budget that lets the sign-off run in CI, and the cheapest variant needs clamps that leave its switches always on. The stage is therefore not the named topology, and the macro cannot be released until it is. |
-| cpu_budget | The sign-off counted about 430 CPU-minutes against a budget of 320 (CI 7a9f8de), after three recorded attempts. It gates CI time, not a figure of the macro. |
+| cpu_budget | The sign-off counted about 430 CPU-minutes against a budget of 320 (CI 7a9f8de), and 362.5 for the same runs in the release run of 52bbd31, after three recorded attempts. It gates CI time, not a figure of the macro. |
 | resolution (stretch) | 56 to 60 uT in 10 Hz against an aim of 20 uT, an estimate from .noise. A stretch row gates nothing. |
 
 Only the ring pair is drawn. The amplifier, bias, clock generator, CMFB, divider, ladder and MAGFET are schematics with estimated wire loads, so their figures will move when they are drawn and extracted.
