@@ -77,7 +77,7 @@ Over the operating conditions, at the three corners. Untrimmed and trimmed figur
 | Square-law residue | zero field against the ±120 mT chord | 0.010 (slow) | 0.021 | 0.024 (fast) | %FS | convert, schematic |
 | Nonlinearity, whole converter | nine fields over ±120 mT | | 0.010 | | %FS | sweep, schematic |
 | Nonlinearity | 49 fields over ±120 mT | 0.0067 (slow) | 0.0079 | 0.0129 (fast) | %FS | model |
-| Model against transistors | f_a - f_b at +120 mT | 0.047 (slow) | 0.067 | 0.059 (fast) | % | model |
+| Model against transistors | f_a - f_b at +120 mT | 0.047 (slow) | 0.067 | 0.067 (tt) | % | model |
 | Slope at the zero of f_a - f_b | over the sensitivity | | 1.005 | | | fine, schematic |
 | Untrimmed offset | 27 C, 15 samples | -9.0 (fast) | -8.6 to +11.4 | +11.9 (fast) | mT | trim, schematic |
 | Offset after trim | 27 C, 15 samples | -0.20 (slow) | -0.08 to +0.19 | +0.19 (slow) | mT | trim, schematic |
