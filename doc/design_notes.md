@@ -608,6 +608,27 @@ The model bench's tester trim adds about 12 s of Icarus a corner, the counter be
 
 The budget of 320 CPU-minutes is missed in both, so cpu_budget stays open. The fixture split of 492ffea (the fixture's avdd source apart from the converter's other sources and from the counter-input cells, so that the package and current benches can share them) left the sign-off decks' netlists in the same order: the supply bench at tt and the startup bench at slow, run again with `signoff sim`, took the same iterations and printed the same figures.
 
+### CPU and wall time of the sign-off run of 8a5ba03 (2026-12-25)
+
+The clean-clone `.ci/run` of 8a5ba03 (a fresh clone with the locked limits beside it, empty HOME, 8 cores) passed in 4,925 s (82.1 minutes), over the 75 minutes that CI allows itself, against 4,173 s for 7a9f8de. Its ngspice runs took exactly the iterations and time points of the runs above, and brovik and ring_pair ended SIGNOFF PASS with the same figures. The rows took 3,740 s against 3,331, the faults 870 s against 661, and ring_pair's rows 148 s against 91. Every run was slower by the clock:
+
+| Bench | Runs | CPU-minutes by rusage | Iterations |
+|---|---:|---:|---:|
+| trim | 45 | 353.2 | 14,211,362 |
+| loop | 3 | 22.8 | 906,346 |
+| divider fault (loop) | 3 | 21.7 | 893,776 |
+| model | 9 | 20.1 | 1,527,523 |
+| ring-control fault (model) | 9 | 20.0 | 1,527,591 |
+| sweep | 1 | 17.1 | 714,660 |
+| convert | 3 | 15.8 | 648,580 |
+| fine | 1 | 9.3 | 417,424 |
+| startup | 1 | 7.0 | 265,605 |
+| supply | 1 | 1.9 | 73,845 |
+| all of brovik | 76 | 489.0 | |
+| pair (ring_pair) | 3 | 6.7 | 847,984 |
+
+The flow took 128 s of CPU. The supply bench at tt, run alone by hand just after, took 108 s for the same 73,845 iterations that took 91 s in the release run of 52bbd31 three hours earlier with eight runs at once, so the machine itself ran about 18% slower than then. No cut of the run was made and measured in this session, so the CI time stands over its limit in the cpu_budget row of the pending list.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
