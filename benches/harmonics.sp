@@ -72,7 +72,11 @@ while harmonic * 32768 < highest
         let crossing = 2 * offset / (linear_$ring - sqrt(root))
       end
     end
-    if (abs(crossing) <= reach_mt) & (found < crossing_limit)
+    if abs(crossing) <= reach_mt
+      if found = crossing_limit
+        echo Error: more than $&crossing_limit crossings within $&reach_mt mT
+        quit 1
+      end
       let crossing_fields[found] = crossing
       let crossing_rings[found] = ring_code
       let crossing_harmonics[found] = harmonic
