@@ -259,4 +259,7 @@ The findings S1 to S6 of the review of the sign-off cost and corners landings, w
      - The trim bench measured +120 mT 20 us after the step, which leaves about 4.5 mT at the window's start, so every trim figure in mT read about 0.2% high.
      - The search and the drift runs wait one reference cycle after their 120 mT steps, as the convert bench does.
      - Trim bench at tt, two samples (``signoff sim``, 2026-12-24): sensitivities of 1.646 and 1.599 kHz/mT with the one-cycle wait, offsets after trim of -0.044 and +0.152 mT.
-
+   * - Datasheet, minor (output code)
+     - The datasheet said the code saturates at -2048 and +2047; a good window holds at most 64 edges a reference cycle.
+     - Sentence replaced in Output code.
+     - No run; from the counter's logic.
