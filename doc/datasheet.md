@@ -121,7 +121,7 @@ The counter runs back-to-back windows of 33 reference cycles (1.0071 ms). Each w
 
 Each ring's count over a window is uncertain by one edge, because the window boundary falls at any phase of the ring, so the difference of two counts is uncertain by up to ±2 counts. The counter bench (CI 7a9f8de) checked every code within ±2 counts of the integral of the fed frequencies over the counter's own window, over 286 checks with no failure. A window is not good, and gives status in place of valid, when en fell during it, a ring stopped for six reference cycles or more, a ring ran below about 65 kHz, the reference stopped, or a ring domain had not answered by the next boundary. The first window after en rises holds the start-up and is dropped with status unchanged.
 
-The code has no over-range value. A ring domain that sees more than 64 of its ring's edges from one reference beat to the next reads the reference as stopped, so a good window holds at most 64 edges of each ring a reference cycle (a ring at about 2.1 MHz): 2,112 over the window, and at most two more where the window's ends cross into the ring's clock. With the other ring at its 66-edge minimum, a good window's difference lies within ±2,048 counts, and the counter's clamp to -2048 and +2047 changes only a difference of +2,048. A field that would take the difference further gives status and no code. A code near either end of the range needs a ring near 2.1 MHz, about twice ring A's rate at +120 mT (at most 981.1 kHz, at fast, in the electrical characteristics), and the code at +120 mT is +184 to +198 (the table above).
+The code has no over-range value. A ring domain that sees more than 64 of its ring's edges from one reference beat to the next reads the reference as stopped, so a good window holds at most 64 edges of each ring a reference cycle (a ring at about 2.1 MHz): 2,112 over the window, and at most two more where the window's ends cross into the ring's clock. With the other ring at its 66-edge minimum, a good window's difference lies within ±2,048 counts, and the counter's clamp to -2048 and +2047 changes only a difference of +2,048. A field that would take the difference further gives status and no code. A code near either end of the range needs a ring near 2.1 MHz, about twice ring A's rate at +120 mT (at most 981.1 kHz, at fast; CI 7a9f8de, convert bench, schematic), where the code from the same run is +184 to +198 (the table above).
 
 ## Offset and trim
 
