@@ -629,6 +629,27 @@ The clean-clone `.ci/run` of 8a5ba03 (a fresh clone with the locked limits besid
 
 The flow took 128 s of CPU. The supply bench at tt, run alone by hand just after, took 108 s for the same 73,845 iterations that took 91 s in the release run of 52bbd31 three hours earlier with eight runs at once, so the machine itself ran about 18% slower than then. No cut of the run was made and measured in this session, so the CI time stands over its limit in the cpu_budget row of the pending list.
 
+### CPU and wall time of the sign-off run of 6ba85a6 (2026-12-25)
+
+The clean-clone `.ci/run` of 6ba85a6 (a fresh clone with the locked limits beside it, empty HOME, 8 cores), whose circuits, benches and sign-off configuration are those of 8a5ba03, passed in 4,043 s (67.4 minutes): the rows 3,072 s, the faults 720 s and ring_pair's rows 95 s. brovik (23 of 23 rows, 3 of 3 faults) and ring_pair ended SIGNOFF PASS. Every ngspice run took exactly the iterations and time points of the runs of 7a9f8de and 8a5ba03:
+
+| Bench | Runs | CPU-minutes by rusage | Iterations | Time points |
+|---|---:|---:|---:|---:|
+| trim | 45 | 279.6 (a sample 17.4 to 19.5 at tt, 18.9 to 20.1 at slow, 17.6 to 18.3 at fast) | 14,211,362 | 3,977,886 |
+| divider fault (loop) | 3 | 18.2 | 893,776 | 429,622 |
+| model | 9 | 18.0 | 1,527,523 | 459,427 |
+| loop | 3 | 17.9 | 906,346 | 435,818 |
+| ring-control fault (model) | 9 | 17.0 | 1,527,591 | 459,470 |
+| sweep | 1 | 14.1 | 714,660 | 202,145 |
+| convert | 3 | 13.3 | 648,580 | 188,990 |
+| fine | 1 | 8.8 | 417,424 | 119,099 |
+| startup | 1 | 5.2 | 265,605 | 76,302 |
+| supply | 1 | 1.6 | 73,845 | 22,795 |
+| all of brovik | 76 | 393.6 | | |
+| pair (ring_pair) | 3 | 4.4 | 847,984 | 217,398 |
+
+The same work counted 362.5 to 489.0 CPU-minutes in the four runs recorded here, as `rusage` counts elapsed time and the machine's speed varies; in none does it come within the budget of 320, so cpu_budget stays open.
+
 ### Extracted capacitance of each ring node
 
 `make ring-caps` sums every capacitor that Magic extracted on each ring node of the drawn pair (`signoff extract signoff/brovik.toml ring_pair`, the extraction that the sign-off simulates, 2026-12-24) and sets ring A beside ring B. The MIM loads (4.6 x 4.6 um on each node) are devices in that netlist and are not in these sums. osc_a and osc_b are the ring outputs that the shifters load, outp and outn the controls.
